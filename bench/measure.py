@@ -1,0 +1,197 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+TARGET_NA = 20.0
+SINKS = ("i0", "i1", "i2", "i3")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, columns=None):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    table = {name: data[:, index] for index, name in enumerate(header)}
+    for name in columns or ():
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name}")
+    return table
+
+
+def sink_table(path):
+    return read_table(path, SINKS)
+
+
+# figures
+
+def error_pct(current_na):
+    return abs(current_na - TARGET_NA) / TARGET_NA * 100.0
+
+
+def final_currents(table):
+    return [table[name][-1] * 1e9 for name in SINKS]
+
+
+def box_tc_ppm(temperature, current):
+    temperature = np.asarray(temperature, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(temperature) < 2 or np.ptp(temperature) <= 0:
+        raise MeasureError("temperature sweep has no span")
+    if np.any(current <= 0):
+        raise MeasureError("current not positive over the sweep")
+    return (current.max() - current.min()) / (current.mean() * np.ptp(temperature)) * 1e6
+
+
+def line_pct_per_v(supply, current):
+    supply = np.asarray(supply, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(supply) < 2 or np.ptp(supply) <= 0:
+        raise MeasureError("supply sweep has no span")
+    if np.any(current <= 0):
+        raise MeasureError("current not positive over the sweep")
+    return (current.max() - current.min()) / (current.mean() * np.ptp(supply)) * 100.0
+
+
+def tone(time, signal, frequency, cycles, end=None):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    end = time[-1] if end is None else end
+    start = end - cycles / frequency
+    if start < time[0] - 1e-15:
+        raise MeasureError(f"record holds less than {cycles} cycles")
+    points = 64 * cycles
+    grid = start + (np.arange(points) + 0.5) * (end - start) / points
+    samples = np.interp(grid, time, signal)
+    phase = 2 * math.pi * frequency * grid
+    in_phase = 2 * np.mean(samples * np.cos(phase))
+    quadrature = 2 * np.mean(samples * np.sin(phase))
+    return math.hypot(in_phase, quadrature), float(np.mean(samples))
+
+
+def psrr_db(ripple_v, supply_v, tone_a, dc_a):
+    if dc_a <= 0:
+        raise MeasureError("sink current not positive")
+    if tone_a <= 0:
+        raise MeasureError("no ripple found in the sink current")
+    return 20 * math.log10((ripple_v / supply_v) / (tone_a / dc_a))
+
+
+def code_steps(time, currents, step, first, codes=16):
+    # code k is applied from first + k step; read it a fiftieth of a step before the next edge
+    readings = []
+    for code in range(codes):
+        at = first + (code + 1) * step - step / 50
+        if at > time[-1]:
+            raise MeasureError(f"record ends before code {code} settles")
+        readings.append([float(np.interp(at, time, current)) * 1e9 for current in currents])
+    return readings
+
+
+def best_code(readings):
+    worst = [max(error_pct(value) for value in row) for row in readings]
+    code = int(np.argmin(worst))
+    return code, readings[code]
+
+
+# benches
+
+def bench_function(folder):
+    for name in ("function_a.txt", "function_b.txt"):
+        for current in final_currents(sink_table(os.path.join(folder, name))):
+            print(f"iout_na = {current:.4f}")
+            print(f"err_pct = {error_pct(current):.4f}")
+
+
+def bench_tc(folder):
+    table = read_table(os.path.join(folder, "tc.txt"), ("temp-sweep",) + SINKS)
+    for name in SINKS:
+        print(f"tc_ppm = {box_tc_ppm(table['temp-sweep'], table[name]):.2f}")
+
+
+def bench_line(folder):
+    table = read_table(os.path.join(folder, "line.txt"), ("v-sweep",) + SINKS)
+    for name in SINKS:
+        print(f"line_pct_per_v = {line_pct_per_v(table['v-sweep'], table[name]):.4f}")
+
+
+def bench_psrr(folder, supply_v, ripple_v=0.05, frequency=1e6, cycles=20):
+    table = sink_table(os.path.join(folder, "psrr.txt"))
+    for name in SINKS:
+        amplitude, mean = tone(table["time"], table[name], frequency, cycles)
+        print(f"ripple_na = {amplitude * 1e9:.5f}")
+        print(f"psrr_db = {psrr_db(ripple_v, supply_v, amplitude, mean):.2f}")
+
+
+def bench_trim(folder, step, first):
+    table = sink_table(os.path.join(folder, "trim.txt"))
+    readings = code_steps(table["time"], [table[name] for name in SINKS], step, first)
+    code, chosen = best_code(readings)
+    print(f"code = {code}")
+    for current in chosen:
+        print(f"err_pct = {error_pct(current):.4f}")
+
+
+def bench_supply(folder):
+    table = read_table(os.path.join(folder, "supply.txt"), ("idd",) + SINKS)
+    total = table["idd"][-1] + sum(table[name][-1] for name in SINKS)
+    print(f"idd_na = {total * 1e9:.3f}")
+
+
+def bench_noise(folder):
+    table = read_table(os.path.join(folder, "noise.txt"), ("inoise_total", "idc"))
+    noise = table["inoise_total"][-1]
+    current = table["idc"][-1]
+    if current < 1e-9:
+        raise MeasureError(f"operating point has {current * 1e9:.3g} nA in the sink, so the loops are off")
+    print(f"noise_pct = {noise / current * 100:.5f}")
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: measure.py BENCH [arguments]")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    bench = argv[1]
+    if bench == "function":
+        bench_function(folder)
+    elif bench == "tc":
+        bench_tc(folder)
+    elif bench == "line":
+        bench_line(folder)
+    elif bench == "psrr":
+        bench_psrr(folder, float(os.environ["SIGNOFF_VDD"]))
+    elif bench == "trim":
+        bench_trim(folder, float(argv[2]), float(argv[3]))
+    elif bench == "supply":
+        bench_supply(folder)
+    elif bench == "noise":
+        bench_noise(folder)
+    else:
+        raise SystemExit(f"measure.py: unknown bench {bench}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

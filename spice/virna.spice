@@ -1,0 +1,13 @@
+* virna: 20 nA reference with four trimmed sinks
+
+.include virna_core.spice
+.include virna_startup.spice
+.include virna_mirror.spice
+.include virna_filter.spice
+
+.subckt virna vdd vss trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3
+xcore vdd vss pb pc pg nb ns virna_core
+xstartup vdd vss pb pc pg nb ns virna_startup
+xmirror vdd vss pg pc ng trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3 virna_mirror
+xfilter vdd vss pg ng virna_filter
+.ends virna

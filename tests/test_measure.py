@@ -1,0 +1,176 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_sinks(path, time, currents, names=("time", "i0", "i1", "i2", "i3")):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(time, *currents):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# reading
+
+@pytest.mark.parametrize("name", ["garbled.txt", "header_only.txt", "no_i3.txt", "short_row.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.sink_table(os.path.join(CASES, "measure", name))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.sink_table(str(tmp_path / "absent.txt"))
+
+
+def test_main_fails_without_data(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
+    for bench in ("function", "tc", "line", "psrr", "supply", "noise"):
+        result = subprocess.run([sys.executable, script, bench], env=env, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+
+
+# function
+
+def test_error_both_sides():
+    assert measure.error_pct(21.0) == pytest.approx(5.0)
+    assert measure.error_pct(19.0) == pytest.approx(5.0)
+    assert measure.error_pct(10.0) == pytest.approx(50.0)
+
+
+def test_function_reads_last_point(tmp_path, capsys):
+    time = [0, 1e-4, 8e-4]
+    for name in ("function_a.txt", "function_b.txt"):
+        write_sinks(str(tmp_path / name), time, [[0, 5e-9, 20e-9], [0, 5e-9, 21e-9], [0, 5e-9, 19e-9], [0, 5e-9, 18e-9]])
+    measure.bench_function(str(tmp_path))
+    lines = capsys.readouterr().out.split("\n")
+    currents = [float(line.split("=")[1]) for line in lines if line.startswith("iout_na")]
+    errors = [float(line.split("=")[1]) for line in lines if line.startswith("err_pct")]
+    assert currents == pytest.approx([20, 21, 19, 18] * 2)
+    assert errors == pytest.approx([0, 5, 5, 10] * 2)
+
+
+# temperature coefficient and line
+
+def test_box_tc_known_slope():
+    temperature = np.arange(0, 75, 5.0)
+    current = 20e-9 * (1 + 100e-6 * (temperature - 35))
+    assert measure.box_tc_ppm(temperature, current) == pytest.approx(100, rel=1e-3)
+    assert measure.box_tc_ppm(temperature, current[::-1]) == pytest.approx(100, rel=1e-3)
+
+
+def test_box_tc_bowed_curve():
+    temperature = np.arange(0, 75, 5.0)
+    current = 20e-9 * (1 + 1e-6 * (temperature - 35) ** 2)
+    spread = 35 ** 2 * 1e-6
+    assert measure.box_tc_ppm(temperature, current) == pytest.approx(spread / 70 * 1e6, rel=0.02)
+
+
+def test_box_tc_rejects_dead_and_flat_sweeps():
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm([0, 70], [0.0, 1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm([27, 27], [1e-9, 1e-9])
+
+
+def test_line_known_slope():
+    supply = np.linspace(1.6, 2.0, 9)
+    current = 20e-9 * (1 + 0.01 * (supply - 1.8))
+    assert measure.line_pct_per_v(supply, current) == pytest.approx(1.0, rel=1e-3)
+    assert measure.line_pct_per_v(supply, current[::-1]) == pytest.approx(1.0, rel=1e-3)
+
+
+# rejection
+
+def test_tone_amplitude_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0.0, 30e-6], rng.uniform(0, 30e-6, 20000)]))
+    signal = 20e-9 + 0.314e-9 * np.sin(2 * math.pi * 1e6 * time + 0.3) + 0.1e-9 * np.sin(2 * math.pi * 2e6 * time)
+    amplitude, mean = measure.tone(time, signal, 1e6, 20)
+    assert amplitude == pytest.approx(0.314e-9, rel=0.01)
+    assert mean == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_tone_needs_twenty_cycles():
+    time = np.linspace(0, 10e-6, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.ones_like(time), 1e6, 20)
+
+
+def test_psrr_known_ratio_and_sign():
+    dc = 20e-9
+    ripple = 0.05 / 1.8 * dc / 10
+    assert measure.psrr_db(0.05, 1.8, ripple, dc) == pytest.approx(20.0)
+    assert measure.psrr_db(0.05, 1.8, ripple * 100, dc) == pytest.approx(-20.0)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+def test_one_femtofarad_reads_its_ripple(tmp_path):
+    deck = os.path.join(CASES, "psrr", "one_ff.sp")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    table = measure.sink_table(str(tmp_path / "psrr.txt"))
+    amplitude, _ = measure.tone(table["time"], table["i0"], 1e6, 20)
+    assert amplitude == pytest.approx(2 * math.pi * 1e6 * 1e-15 * 0.05, rel=0.03)
+    quiet, _ = measure.tone(table["time"], table["i1"], 1e6, 20)
+    assert quiet < 1e-3 * amplitude
+
+
+# trim
+
+def test_trim_staircase_picks_code_best_for_worst_sink():
+    step, first = 60e-6, 300e-6
+    time = np.linspace(0, first + 16 * step, 20001)
+    code = np.clip(np.floor((time - first) / step), 0, 15)
+    base = 20e-9 * (7 + code) / 15 / 1.1
+    currents = [base, base * 1.02, base * 0.99, base * 1.01]
+    readings = measure.code_steps(time, currents, step, first)
+    assert len(readings) == 16
+    assert readings[8][0] == pytest.approx(20 / 1.1, rel=1e-6)
+    chosen, values = measure.best_code(readings)
+    # code 9 puts the low sink 4.0 % under, code 10 the high sink 5.1 % over
+    assert chosen == 9
+    assert max(measure.error_pct(value) for value in values) == pytest.approx(4.0, abs=0.05)
+
+
+def test_best_code_in_both_orders():
+    readings = [[19.0, 21.5], [20.5, 20.8], [18.0, 20.0]]
+    assert measure.best_code(readings)[0] == 1
+    assert measure.best_code([row[::-1] for row in readings])[0] == 1
+    assert measure.best_code(readings[::-1])[0] == 1
+
+
+def test_trim_record_too_short():
+    time = np.linspace(0, 500e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.code_steps(time, [np.ones_like(time)] * 4, 60e-6, 300e-6)
+
+
+# supply and noise
+
+def test_supply_adds_the_sinks(tmp_path, capsys):
+    write_sinks(str(tmp_path / "supply.txt"), [0, 3e-4], [[0, 100e-9], [0, 20e-9], [0, 21e-9], [0, 19e-9], [0, 20e-9]],
+                names=("time", "idd", "i0", "i1", "i2", "i3"))
+    measure.bench_supply(str(tmp_path))
+    assert capsys.readouterr().out.strip() == "idd_na = 180.000"
+
+
+def test_noise_ratio_and_dead_operating_point(tmp_path, capsys):
+    (tmp_path / "noise.txt").write_text("inoise_total idc\n2e-10 2e-8\n")
+    measure.bench_noise(str(tmp_path))
+    assert capsys.readouterr().out.strip() == "noise_pct = 1.00000"
+    (tmp_path / "noise.txt").write_text("inoise_total idc\n2e-12 1e-13\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(str(tmp_path))
