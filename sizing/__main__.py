@@ -7,6 +7,7 @@ from pathlib import Path
 from . import extract
 from .devices import devices
 from .kit import CORNERS
+from .report import millivolts, print_table
 from .sweep import BUILD, MAX_JOBS, TEMPERATURES, load_all, sweep_all
 from .table import write_rows
 
@@ -26,21 +27,6 @@ def device_facts(device, table):
     etas = extract.slope_factors(table)
     line = extract.device_threshold(table, device.current_amps)
     return Facts(etas, line, extract.mobility_exponent(table, line))
-
-
-def print_table(title, headers, rows):
-    cells = [list(headers)] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[index]) for row in cells) for index in range(len(headers))]
-    print(title)
-    for number, row in enumerate(cells):
-        print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))
-        if number == 0:
-            print("  ".join("-" * width for width in widths))
-    print()
-
-
-def millivolts(value):
-    return f"{value * 1e3:.2f}"
 
 
 def main(arguments=None):

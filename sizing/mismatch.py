@@ -4,7 +4,7 @@ import re
 from . import kit
 
 # the kit's per-device threshold mismatch, as written in models_fet.spice:
-# sigma = sw_mm_vth0 * mismatch_factor * geometry / sqrt(l w mult), with l and w in um
+# sigma = sw_mm_vth0 * geometry / sqrt(l w mult) with l and w in um, mismatch_factor and mult being 1
 EXPRESSIONS = {
     "nfet_01v8": (
         "swx_vth={sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor"
@@ -25,7 +25,7 @@ class MismatchError(RuntimeError):
 
 
 def geometry_factor(flavour, width, length):
-    # only nfet_01v8 scales its mismatch draw with the corner factor of its size
+    # nfet_01v8 draws its mismatch inside swx_vth, which the kit scales by a size factor
     if flavour == "nfet_01v8":
         return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
     if flavour in ("nfet_01v8_lvt", "pfet_01v8"):
@@ -33,12 +33,12 @@ def geometry_factor(flavour, width, length):
     raise MismatchError(f"no mismatch rule for {flavour}")
 
 
-def threshold_sigma(flavour, width, length, coefficients, factor=1.0):
+def threshold_sigma(flavour, width, length, coefficients):
     if width <= 0 or length <= 0:
         raise MismatchError(f"{flavour}: width and length must be positive")
     if flavour not in coefficients:
         raise MismatchError(f"no mismatch coefficient for {flavour}")
-    return coefficients[flavour] * factor * geometry_factor(flavour, width, length) / math.sqrt(width * length)
+    return coefficients[flavour] * geometry_factor(flavour, width, length) / math.sqrt(width * length)
 
 
 def kit_coefficients(pdk_root=None):

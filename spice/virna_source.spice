@@ -5,8 +5,8 @@
 * pfet mirror, 1:1, w=8 l=20: moderate inversion keeps pg high enough for the m5 cascode at 1.6 V
 xmp5 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp6 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp5k pg pc pg_c vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6k ns pc ns_c vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp5k pg pc pg_c vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp6k ns pc ns_c vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * m5 cascode, gate vb, 80 um wide so that its V_GS stays near 0.3 V and m5 keeps about 85 mV of V_DS
 xmc5a pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

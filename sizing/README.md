@@ -8,10 +8,12 @@ The sizing package simulates every transistor of the VIRNA core alone, as it is 
 python3 -m sizing                      # sweeps at tt, ss and ff, then the report
 python3 -m sizing --no-sweep           # report from the tables of the last run
 python3 -m sizing --corners tt sf fs   # other corners, tt first
-python3 -m pytest tests/test_sizing.py
+python3 -m sizing.circuit              # virna_core at tt, ss_cold and ff_hot, mismatch budget and samples
+python3 -m sizing.circuit --no-sweep --seeds 0
+python3 -m pytest tests/test_sizing.py tests/test_sizing_circuit.py
 ```
 
-PDK_ROOT must point at the PDK that holds sky130A. The run uses at most two ngspice processes, each on one thread, and takes a few seconds. Decks, logs and tables are written to build/sizing/, which is not committed. `--no-sweep` refuses tables that were made for other values in the device table.
+PDK_ROOT must point at the PDK that holds sky130A. The runs use at most two ngspice processes, each on one thread. The device sweeps take a few seconds and the circuit run about half a minute. Decks, logs and tables are written to build/sizing/, which is not committed. `--no-sweep` refuses tables that were made for other values in the device table.
 
 ## Device table
 
@@ -19,14 +21,14 @@ The devices are listed in `TABLE` in devices.py, and every sweep and report line
 
 | column | unit | meaning |
 |---|---|---|
-| name | | M1 to M7 as in the reference, MP for the bias mirror |
+| name | | M1 to M7 as in the reference, MP for the bias mirror, MP5 for the source mirror |
 | flavour | | nfet_01v8, nfet_01v8_lvt or pfet_01v8 |
 | width | um | finger width |
 | length | um | segment length, at most 20.2 |
 | segments | | number of series segments |
 | vsb | V | source-bulk voltage (magnitude for a pfet) |
 | vds | V | drain-source voltage, or "gate" for a diode |
-| current | nA | drain current in the circuit, where V_TH and the operating point are read |
+| current | nA | drain current of one finger in the circuit, where V_TH and the operating point are read |
 | region | | weak, triode or strong |
 | role | | place in the circuit |
 
@@ -58,4 +60,44 @@ The decks lower gmin and abstol to 1e-18. With the defaults, the inner nodes of 
 
 m is read at 0.5 V of overdrive to keep the moderate-inversion tail out of it. For the EKV-shaped current of the sizing tests with eta = 1.6, m comes out about 6 % low at 0.3 V of overdrive and about 0.5 % low at 0.5 V.
 
-The V_DS of each row is the listed value, not the node voltage of the circuit at ss_cold, so the saturation margin must be read again once the schematic gives the real drain voltages.
+The V_DS of each row is the listed value, not the node voltage of the circuit at ss_cold. The circuit run below reads the margin at the real drain voltages.
+
+## Circuit run
+
+`python3 -m sizing.circuit` simulates the schematic of virna_core (spice/virna_core.spice with the bias and source blocks) in ngspice. The output gate pg drives a copy of the output current, a pfet w=8 l=20 with a pfet cascode w=2 l=4 on pc, into 0.5 V. A .nodeset on pb, pg, nb and vb starts both loops away from the zero-current state, and a run whose I_OUT ends below 2 nA fails.
+
+| corner | process | vdd | temp |
+|---|---|---|---|
+| tt | tt | 1.8 V | 27 C |
+| ss_cold | ss | 1.6 V | 0 C |
+| ff_hot | ff | 2.0 V | 70 C |
+
+Each transistor's BSIM4 operating point (id, gm, vds, vdsat, vth, vgs, delvto) is read through `@m.<path>.msky130_fd_pr__<flavour>[param]` and written to build/sizing/circuit/op_CORNER.csv. The netlist is read to group the transistors into devices. Segments in series with one gate form a stack, and stacks of equal size between the same nodes form one group, named after their instances (xm6_1 to xm6_96 give M6). Every kit transistor must carry w, l, ad, as, pd and ps and no m or mult.
+
+| table | method |
+|---|---|
+| I_OUT | current of the load copy, with vb, vp, nb, pb, pc and pg |
+| inversion indicator | g_m eta V_T / I_D of the lowest finger of M1, M2, M5, M6 and M7, eta from the device sweep at the corner's process and temperature, at least 0.9 |
+| V_DS - V_DSsat | at ss_cold, the whole V_DS of a stack against the vdsat of its segment with the largest V_GS, worst stack of the group; both devices of a cascode pair need 100 mV |
+| mismatch budget | see below, at tt, against a sigma(I_OUT) of 8 % |
+| mismatch samples | ten seeds with the kit's mismatch, at tt |
+
+A group in the device table with the region "weak" must be in the netlist, and each cascode of `CASCODES` in circuit.py must share a node with the device listed below it, otherwise the run stops.
+
+### Mismatch budget
+
+The gain of a group is d ln I_OUT / d|V_TH|. It is found by moving the delvto of the group's transistors by 1 mV in each direction with `alter` and taking the central difference, with reltol 1e-6 so that the small gains of the cascodes stay above the solver's noise. A pfet's threshold magnitude rises with a negative delvto. The delvto read back after each step must be the value written. In a stack every segment position is stepped on its own, because the segment at the source weighs more than the one at the drain.
+
+The threshold sigma of one segment follows the kit's mismatch expression in models_fet.spice, with `mismatch_factor` and `mult` at 1 and W and L in um:
+
+| flavour | sigma(V_TH) of one segment |
+|---|---|
+| nfet_01v8 | sw_mm_vth0 (0.008 x 8 / L + 0.992)(0.035 x 7 / W + 0.965)(0.001 x 56 / (W L) + 0.999) / sqrt(W L) |
+| nfet_01v8_lvt | sw_mm_vth0 / sqrt(W L) |
+| pfet_01v8 | sw_mm_vth0 / sqrt(W L) |
+
+sw_mm_vth0 is read from models_global.spice (3.356, 5.456 and 5.856 mV um), and the run stops if the kit's expression differs from the one above. A group of P parallel stacks of S segments contributes sqrt(sum over positions of G_k^2 / P) sigma, where G_k is the gain of segment position k of all P stacks together. With equal G_k this is the group gain times sigma / sqrt(P S), the sigma printed for the group. The contributions add as a root sum of squares. The load copy belongs to the sink budget and is left out.
+
+### Mismatch samples
+
+Each sample sets `.param MC_MM_SWITCH=1` and `.option seed=N` (N = 1 to 10), as the sign-off runs mismatch, and resets the load copy's delvto to its nominal value so that only the core varies. The sample sigma of ln I_OUT is printed beside the budget, with its own uncertainty sigma / sqrt(2 (N - 1)). Each sample is also compared with the first-order sum of its delvto draws times the budget's gains, and the draws of every flavour are checked against the sigma that the budget uses (rms ratio within 0.8 to 1.25).
