@@ -47,6 +47,10 @@ xmqp16 mq_15 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* leakage match: gives nb the drain junction of m2, so that above 50 C the two branches lose
+* equal current to the substrate; held off by its grounded gate
+xm1x nb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
 * m2: K2/K1 = 4, so V_DS3 = eta V_T ln 4 (about 45 mV)
 xm2a m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2b m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
