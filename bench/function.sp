@@ -24,7 +24,7 @@ set wr_singlescale
 let low = @vs0[dc]
 let high = @vs2[dc]
 
-tran 1u 800u
+tran 1u 2m
 let i0 = -i(vs0)
 let i1 = -i(vs1)
 let i2 = -i(vs2)
@@ -36,7 +36,7 @@ alter vs0 dc = $&high
 alter vs1 dc = $&high
 alter vs2 dc = $&low
 alter vs3 dc = $&low
-tran 1u 800u
+tran 1u 2m
 let i0 = -i(vs0)
 let i1 = -i(vs1)
 let i2 = -i(vs2)

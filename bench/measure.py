@@ -82,15 +82,20 @@ def tone(time, signal, frequency, cycles, end=None):
     points = 64 * cycles
     grid = start + (np.arange(points) + 0.5) * (end - start) / points
     samples = np.interp(grid, time, signal)
+    mean = float(np.mean(samples))
+
+    # a slow drift leaks into the tone bin, so remove the straight line through the record first
+    slope, offset = np.polyfit(grid - grid.mean(), samples, 1)
+    samples = samples - (offset + slope * (grid - grid.mean()))
     phase = 2 * math.pi * frequency * grid
     in_phase = 2 * np.mean(samples * np.cos(phase))
     quadrature = 2 * np.mean(samples * np.sin(phase))
-    return math.hypot(in_phase, quadrature), float(np.mean(samples))
+    return math.hypot(in_phase, quadrature), mean
 
 
 def psrr_db(ripple_v, supply_v, tone_a, dc_a):
-    if dc_a <= 0:
-        raise MeasureError("sink current not positive")
+    if dc_a < 1e-9:
+        raise MeasureError(f"sink carries {dc_a * 1e9:.3g} nA, so the loops are off")
     if tone_a <= 0:
         raise MeasureError("no ripple found in the sink current")
     return 20 * math.log10((ripple_v / supply_v) / (tone_a / dc_a))
@@ -105,6 +110,27 @@ def code_steps(time, currents, step, first, codes=16):
             raise MeasureError(f"record ends before code {code} settles")
         readings.append([float(np.interp(at, time, current)) * 1e9 for current in currents])
     return readings
+
+
+def settle_us(time, currents, event, reference=600e-6, hold=1.2e-3, band=0.05):
+    # the run fails, and reads as its whole length, unless each sink at event + reference lies in
+    # 14 to 28 nA and moves less than 0.5 % by event + hold
+    time = np.asarray(time, dtype=float)
+    if time[-1] < event + hold:
+        raise MeasureError(f"record ends at {time[-1] * 1e6:.1f} us, before {(event + hold) * 1e6:.1f} us")
+    length = hold * 1e6
+    late = time >= event
+    settled = 0.0
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        final = float(np.interp(event + reference, time, current))
+        last = float(np.interp(event + hold, time, current))
+        if not 14e-9 <= final <= 28e-9 or abs(last - final) > 0.005 * final:
+            return length
+        outside = late & (np.abs(current - final) > band * final)
+        if np.any(outside):
+            settled = max(settled, (time[outside][-1] - event) * 1e6)
+    return settled
 
 
 def best_code(readings):
@@ -151,6 +177,13 @@ def bench_trim(folder, step, first):
         print(f"err_pct = {error_pct(current):.4f}")
 
 
+def bench_startup(folder, event, startup_current):
+    table = read_table(os.path.join(folder, "startup.txt"), SINKS + ("istartup",))
+    print(f"settle_us = {settle_us(table['time'], [table[name] for name in SINKS], event):.2f}")
+    if startup_current:
+        print(f"startup_na = {table['istartup'][-1] * 1e9:.4f}")
+
+
 def bench_supply(folder):
     table = read_table(os.path.join(folder, "supply.txt"), ("idd",) + SINKS)
     total = table["idd"][-1] + sum(table[name][-1] for name in SINKS)
@@ -181,6 +214,8 @@ def main(argv):
         bench_psrr(folder, float(os.environ["SIGNOFF_VDD"]))
     elif bench == "trim":
         bench_trim(folder, float(argv[2]), float(argv[3]))
+    elif bench == "startup":
+        bench_startup(folder, float(argv[2]), "--current" in argv[3:])
     elif bench == "supply":
         bench_supply(folder)
     elif bench == "noise":

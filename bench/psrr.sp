@@ -1,9 +1,11 @@
 VIRNA supply rejection testbench
 .include $ROOT/spice/virna.spice
 
-* 50 mV of 1 MHz ripple from 500 us, behind the 20 ohm grid
-vsup sup ripple dc {vdd} pwl(0 0 10u {vdd})
-vripple ripple 0 dc 0 sin(0 0.05 1meg 500u)
+* 50 mV of 1 MHz ripple behind the 20 ohm grid, from 5 us after the operating point; the
+* transient starts from the running state, because a power-up at the 10 ns step this needs
+* would take minutes
+vsup sup ripple dc {vdd}
+vripple ripple 0 dc 0 sin(0 0.05 1meg 5u)
 rgrid sup vdd 20
 xdut vdd 0 trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3 virna
 
@@ -21,7 +23,7 @@ vs3 isink3 0 dc {vdd-0.4}
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10n 530u 470u 10n
+tran 10n 35u 0 10n
 let i0 = -i(vs0)
 let i1 = -i(vs1)
 let i2 = -i(vs2)

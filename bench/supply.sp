@@ -18,7 +18,7 @@ vs3 isink3 0 dc {vdd-0.4}
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1u 300u
+tran 1u 2m
 let idd = -i(vsup)
 let i0 = -i(vs0)
 let i1 = -i(vs1)

@@ -35,15 +35,15 @@ COLD = "ss_cold"
 
 # core and a cascoded copy of the output current
 BENCH = (
-    "xcore vdd 0 pb pc pg nb ns virna_core",
-    "xl1 d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "xl2 d2 pc d1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "xcore vdd 0 pb pc pg nb ns vb virna_core",
+    *(f"xl1{finger} d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58" for finger in "abcdefgh"),
+    "xl2 d2 pc d1 vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58",
 )
 LOAD = ("L1", "L2")
 LOAD_VOLTAGE = 0.5
-NODESET = ".nodeset v(pb)=0.8 v(pg)=0.8 v(nb)=0.3 v(xcore.vb)=0.65"
+NODESET = ".nodeset v(pb)=0.8 v(pg)=0.8 v(nb)=0.3 v(vb)=0.65"
 OUTPUT = "i(vl)"
-NODES = {"vb": "v(xcore.vb)", "vp": "v(xcore.xsource.vp)", "nb": "v(nb)", "pb": "v(pb)", "pc": "v(pc)", "pg": "v(pg)"}
+NODES = {"vb": "v(vb)", "vp": "v(xcore.xsource.vp)", "nb": "v(nb)", "pb": "v(pb)", "pc": "v(pc)", "pg": "v(pg)"}
 PARAMETERS = ("id", "gm", "vds", "vdsat", "vth", "vgs", "delvto")
 
 # tight tolerances, because a 1 mV threshold step moves a cascode's share of I_OUT by about 1e-5

@@ -64,12 +64,13 @@ xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58
 * m2 cascode, gate vb: holds V_DS2 near 0.27 V while pb follows the supply; l=10 for its shielding
 xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* m3: triode MOS resistor, K3 = 2 K4 (w=1 l=5x20)
+* m3: triode MOS resistor, K3 = 2.5 K4 (w=1 l=4x20); with K3 = 2 K4 the currents of m3 and m4
+* crossed so flatly that the loop took 300 us to settle and amplified mismatch more
+
 xm3a r vb m3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3b m3_1 vb m3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3c m3_2 vb m3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3d m3_3 vb m3_4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3e m3_4 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3d m3_3 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * m4: diode that sets vb, nfet_01v8 (w=1 l=10x20), the upper half of the threshold step against m5
 xm4a vb vb m4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

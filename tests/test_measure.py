@@ -103,6 +103,14 @@ def test_tone_amplitude_on_uneven_steps():
     assert mean == pytest.approx(20e-9, rel=1e-3)
 
 
+def test_tone_ignores_a_slow_drift():
+    time = np.linspace(0, 20e-6, 40001)
+    drift = 20e-9 + 1e-9 * time / 20e-6
+    amplitude, mean = measure.tone(time, drift + 5e-12 * np.cos(2 * math.pi * 1e6 * time), 1e6, 20)
+    assert amplitude == pytest.approx(5e-12, rel=0.05)
+    assert mean == pytest.approx(20.5e-9, rel=1e-3)
+
+
 def test_tone_needs_twenty_cycles():
     time = np.linspace(0, 10e-6, 1000)
     with pytest.raises(measure.MeasureError):
@@ -156,6 +164,45 @@ def test_trim_record_too_short():
     time = np.linspace(0, 500e-6, 100)
     with pytest.raises(measure.MeasureError):
         measure.code_steps(time, [np.ones_like(time)] * 4, 60e-6, 300e-6)
+
+
+# start-up
+
+def startup_record(settle, final=20e-9, drift=0.0, event=10e-6, end=1.21e-3):
+    time = np.linspace(0, end, 12101)
+    current = np.where(time < event, 0.0, final * (1 + drift * (time - event) / 1.2e-3))
+    current = np.where((time >= event) & (time < event + settle), 3 * final, current)
+    return time, current
+
+
+def test_settle_reads_the_last_excursion():
+    time, late = startup_record(150e-6)
+    _, early = startup_record(40e-6)
+    assert measure.settle_us(time, [early, late], 10e-6) == pytest.approx(150, abs=0.3)
+    assert measure.settle_us(time, [late, early], 10e-6) == pytest.approx(150, abs=0.3)
+
+
+def test_settle_fails_a_dead_or_drifting_reference():
+    time, dead = startup_record(0, final=0.2e-9)
+    assert measure.settle_us(time, [dead], 10e-6) == pytest.approx(1200)
+    time, drifting = startup_record(50e-6, drift=0.02)
+    assert measure.settle_us(time, [drifting], 10e-6) == pytest.approx(1200)
+    time, high = startup_record(50e-6, final=40e-9)
+    assert measure.settle_us(time, [high], 10e-6) == pytest.approx(1200)
+
+
+def test_settle_needs_the_whole_record():
+    time, current = startup_record(50e-6, end=0.9e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_us(time, [current], 10e-6)
+
+
+def test_startup_bench_prints_both_figures(tmp_path, capsys):
+    time, current = startup_record(80e-6)
+    write_sinks(str(tmp_path / "startup.txt"), time, [current] * 4 + [np.full_like(time, 0.4e-9)],
+                names=("time", "i0", "i1", "i2", "i3", "istartup"))
+    measure.bench_startup(str(tmp_path), 10e-6, True)
+    assert capsys.readouterr().out.split("\n")[:2] == ["settle_us = 80.00", "startup_na = 0.4000"]
 
 
 # supply and noise

@@ -1,0 +1,23 @@
+VIRNA start-up testbench, both loops forced off
+.include $ROOT/spice/virna.spice
+.include $ROOT/bench/metered.spice
+.include $ROOT/bench/startup_load.spice
+
+vsup sup 0 dc {vdd}
+
+* both loops held in their zero states, with both start-up flags left high
+.ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
++ v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource.vp)=0
++ v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
+.control
+set wr_vecnames
+set wr_singlescale
+tran 0.5u 1.21m
+let i0 = -i(vs0)
+let i1 = -i(vs1)
+let i2 = -i(vs2)
+let i3 = -i(vs3)
+let istartup = i(vstartup)
+wrdata startup.txt i0 i1 i2 i3 istartup
+.endc
+.end
