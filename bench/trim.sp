@@ -1,7 +1,7 @@
 VIRNA trim search testbench
 .include $ROOT/spice/virna.spice
 
-.param first=1.5m step=60u edge=100n
+.param first=1.5m step=200u edge=100n
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rgrid sup vdd 20
@@ -25,7 +25,7 @@ vs3 isink3 0 dc {vdd-0.4}
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1u 2.46m
+tran 1u 4.7m
 let i0 = -i(vs0)
 let i1 = -i(vs1)
 let i2 = -i(vs2)

@@ -61,8 +61,9 @@ xm2f m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58
 xm2g m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* m2 cascode, gate vb: holds V_DS2 near 0.27 V while pb follows the supply; l=10 for its shielding
-xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* m2 cascode, gate vb, nfet_01v8 (w=10 l=10): holds V_DS2 while pb follows the supply, and its
+* higher threshold leaves it about 0.2 V of V_DS at ss_cold, where an lvt cascode had 88 mV
+xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m3: triode MOS resistor, K3 = 2.5 K4 (w=1 l=4x20); with K3 = 2 K4 the currents of m3 and m4
 * crossed so flatly that the loop took 300 us to settle and amplified mismatch more

@@ -40,10 +40,12 @@ def netlist():
     for index in range(7):
         lines += unit(f"f{index}", "ng")
     for bit in range(4):
-        lines += ["", f"* bit {bit}: {2 ** bit} units behind a pfet switch, on when trim{bit} is high"]
+        lines += ["", f"* bit {bit}: {2 ** bit} units steered to ng when trim{bit} is high and to vss when low, so",
+                  "* the units never switch off and a code change does not kick pg through their gate charge"]
         for index in range(2 ** bit):
             lines += unit(f"b{bit}_{index}", f"sw{bit}")
         lines.append(device(f"xs{bit}", "ng", f"trimb{bit}", f"sw{bit}", "vdd", "pfet_01v8", 1, 1))
+        lines.append(device(f"xd{bit}", "vss", f"trim{bit}", f"sw{bit}", "vdd", "pfet_01v8", 1, 1))
     lines += ["", "* trim inverters, static inputs from the host"]
     for bit in range(4):
         lines.append(device(f"xip{bit}", f"trimb{bit}", f"trim{bit}", "vdd", "vdd", "pfet_01v8", 1, 1))

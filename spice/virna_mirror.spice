@@ -19,19 +19,24 @@ xkf5 ng pc uf5 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 p
 xuf6 uf6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkf6 ng pc uf6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* bit 0: 1 units behind a pfet switch, on when trim0 is high
+* bit 0: 1 units steered to ng when trim0 is high and to vss when low, so
+* the units never switch off and a code change does not kick pg through their gate charge
 xub0_0 ub0_0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb0_0 sw0 pc ub0_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs0 ng trimb0 sw0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0 vss trim0 sw0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 1: 2 units behind a pfet switch, on when trim1 is high
+* bit 1: 2 units steered to ng when trim1 is high and to vss when low, so
+* the units never switch off and a code change does not kick pg through their gate charge
 xub1_0 ub1_0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb1_0 sw1 pc ub1_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xub1_1 ub1_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb1_1 sw1 pc ub1_1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs1 ng trimb1 sw1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1 vss trim1 sw1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 2: 4 units behind a pfet switch, on when trim2 is high
+* bit 2: 4 units steered to ng when trim2 is high and to vss when low, so
+* the units never switch off and a code change does not kick pg through their gate charge
 xub2_0 ub2_0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb2_0 sw2 pc ub2_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xub2_1 ub2_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +46,10 @@ xkb2_2 sw2 pc ub2_2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3
 xub2_3 ub2_3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb2_3 sw2 pc ub2_3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2 ng trimb2 sw2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 vss trim2 sw2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bit 3: 8 units behind a pfet switch, on when trim3 is high
+* bit 3: 8 units steered to ng when trim3 is high and to vss when low, so
+* the units never switch off and a code change does not kick pg through their gate charge
 xub3_0 ub3_0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb3_0 sw3 pc ub3_0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xub3_1 ub3_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,6 +67,7 @@ xkb3_6 sw3 pc ub3_6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3
 xub3_7 ub3_7 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb3_7 sw3 pc ub3_7 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs3 ng trimb3 sw3 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 vss trim3 sw3 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim inverters, static inputs from the host
 xip0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -40,12 +40,12 @@ xmc5b pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xmc5c pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5d pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=12 sets I_OUT near 26 nA
-xm5 m5_d vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=9 sets I_OUT near 26 nA
+xm5 m5_d vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m7: nfet_01v8 carrying 2 I, K7 = 2/3; its length trims the zero of the temperature coefficient
-xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m7: nfet_01v8 carrying 2 I, K7 = 2/3.6; its length trims the zero of the temperature coefficient
+xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * m6: lvt diode, K6 = 96, so 2 K6/K7 = 288 and vp sits near 0.25 V
 xm6_1 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
