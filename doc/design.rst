@@ -1,0 +1,97 @@
+Design
+======
+
+VIRNA carries the subthreshold current reference of Ueno, Asai and Amemiya ("Current Reference Circuit
+for Subthreshold CMOS LSIs", sections II.A and II.B) to SKY130. A bias loop sets the gate voltage vb of a
+subthreshold output device from a triode MOS resistor and a diode-connected nfet, and a source loop sets
+that device's source voltage vp from the gate-source difference of two more nfets. The output current of
+equation (7) depends on the threshold difference Delta V_TH = V_TH4 - V_TH5 + V_TH6 - V_TH7 and on device
+ratios, and its temperature coefficient (8) vanishes when condition (9) holds. A pfet DAC scales that
+current by (7 + k)/15 for trim code k, and four cascoded nfet sinks copy the sum.
+
+Operation
+---------
+
+Bias loop (virna_bias)
+  M1 and M2 run near weak inversion with K2/K1 = 4, so the triode resistor M3 sees V_DS3 = eta V_T
+  ln 4, about 40 mV. M3 (gate vb, K3 = 1/80) and the diode M4 (K4 = 1/200) carry the same current I_B,
+  which fixes vb about 0.2 V above the threshold of M4 (equation (4)). A three-branch pfet mirror (gate
+  pb) feeds M1, M2 and M4. K3 = 2.5 K4 makes the two currents cross steeply enough for the loop to
+  settle with a time constant near 100 us, and it lowers the loop's gain on mismatch.
+
+Source loop (virna_source)
+  M5 (gate vb) sits on vp, which the diode M6 and the device M7 set to V_GS7 - V_GS6 (equation (6)) while
+  they carry I_OUT and 2 I_OUT. A 1:1 pfet mirror of 13 unit fingers (gate pg) returns the M5 current to
+  M6. I_OUT is about 26 nA at tt, 2 nA in each finger.
+
+Cascodes
+  The drains of M2 and M5 would follow the supply through the pfet diodes, and the bias loop multiplies
+  the resulting change of V_DS3. Both devices therefore sit under nfet cascodes with their gates on vb
+  (nfet_01v8 for M2, whose extra threshold keeps the cascode in saturation at ss_cold, and a wide lvt
+  device for M5), and every pfet of both mirrors sits under a pfet cascode whose gate pc comes from a
+  pfet diode of one sixteenth the aspect ratio. pc is also the cascode bias of the DAC.
+
+Trim DAC and sinks (virna_mirror)
+  Each DAC unit is one finger of the source mirror (pfet w=1 l=20, about 2 nA) under its own cascode.
+  Seven units always feed ng, and the groups of 1, 2, 4 and 8 units are steered by pfet pairs to ng or
+  to vss, driven by CMOS inverters from trim0 to trim3. Steering keeps every unit running, so a code
+  change does not disturb pg through the units' gate charge. The sum, 30 nA at k = 8, feeds a cascoded nfet diode of three stacks (gate ng),
+  and each sink has two such stacks, so a sink carries two thirds of the DAC current. The sink cascodes
+  (gate ncas) run in weak inversion and leave the main stacks about 0.2 V of V_DS, so a sink holds its
+  current from 0.4 V up.
+
+Filter (virna_filter)
+  A MIM capacitor from pg to vdd holds the mirror V_SG against supply ripple, and a larger one from ng
+  to vss takes the ripple current that the DAC drain junctions couple from the well. Both sit outside
+  the bias loop, where they slow neither loop's start-up.
+
+Start-up (virna_startup)
+  Each loop has a flag node. The bias flag is pulled up by a small pb replica and pulled down by a long
+  nfet whose gate is pb and whose source is vb: in the zero state (pb at vdd, vb at 0) that nfet
+  conducts hundreds of nA without any loop current, and in the running state pb - vb stays below its
+  threshold. The source flag is pulled up by a pg replica and pulled down by a small copy of the M1
+  current, so it falls when the source loop is off while the bias loop runs. While either flag is low,
+  a NAND gate and an inverter turn on long pfets that inject about 0.1 uA into the diodes nb, vb and
+  ns. Once both flags sit at vdd, no current flows in the gate, and the block draws 0.1 to 0.5 nA.
+
+Changes from the 0.35 um original
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Item
+     - Original (3 V, 0.35 um)
+     - VIRNA (1.6 to 2.0 V, SKY130)
+   * - Threshold difference
+     - From bias voltage and sizing in one device type
+     - From the lvt and standard nfets in both pairs: M4 nfet_01v8 against M5 nfet_01v8_lvt, M6
+       nfet_01v8_lvt against M7 nfet_01v8. The steps cancel to a few mV, and their SS and FF shifts
+       cancel too because M4 to M7 share the finger width of 1 um. The residual that meets condition (9)
+       is set by the lengths of M5 and M7.
+   * - Supply rejection of the loop
+     - Cascode mirrors at 3 V
+     - nfet cascodes on M2 and M5 with gates on vb, and wide-swing pfet cascodes, which fit at 1.6 V
+   * - Long devices
+     - Single devices
+     - Series stacks of equal segments of at most 20 um, because the models stop at l = 20.2 um
+   * - Junction leakage
+     - Not treated
+     - A grounded-gate nfet on nb matches the drain junction of M2, which keeps the output flat above
+       50 C
+   * - Output
+     - One mirror output
+     - A 4-bit DAC of unit fingers and four cascoded sinks
+   * - Start-up
+     - Not described
+     - A flag for each loop, a dead detector that needs no loop current, and kick currents into the
+       diodes nb, vb and ns
+
+Condition (9) in its 0 K form uses a = V_TH(T0) - T0 dV_TH/dT of each device as used. The sizing script
+(``python3 -m sizing``) fits V_TH(T) = a + b T from sweeps of every device at its width, length and
+source-bulk voltage, extracts eta(T) and the mobility exponent m, and prints Delta a against the target
+(2 - m) eta V_T. The first-order prediction of equation (8) does not hold here, because M4 is in moderate
+inversion and M5 and M7 are close to it, so the final lengths of M5 and M7 were set on ``dc temp``
+sweeps of the core at tt, ss and ff. ``python3 -m sizing.circuit`` prints the inversion indicator of
+M1, M2, M5, M6 and M7, the V_DS margin of every device at ss_cold, and the mismatch budget.

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures are
+from ngspice runs of the schematic with the sky130 models, named in each entry.
+
+Bias loop settled at 157 pA
+---------------------------
+
+The first sizing of M3 and M4 (both w=1, l about 90 um) settled with vb at 0.42 V and 157 pA in each
+branch, in a ``.op`` of the core alone at tt. In weak inversion the triode M3 and the diode M4 follow the
+same exponential, so their currents stand in the ratio (K3/K4)(1 - exp(-V_DS3/V_T)). That ratio was close
+to one, so the loop had no crossing in strong inversion and drifted into the subthreshold region. K3 is
+now twice K4, which puts the crossing at about 0.12 V of overdrive.
+
+Line sensitivity of 98 %/V
+--------------------------
+
+The first cut without cascodes changed its output by 98 %/V between 1.6 and 2.0 V (``.op`` at three
+supplies, tt). The drains of M2 and M5 follow the supply through the pfet diodes, and the bias loop
+multiplies the resulting V_DS3 change by about five. The fixes, each measured the same way at tt:
+
+1. An nfet cascode on M2 and on M5, gates at vb: 5.1 %/V.
+2. pfet cascodes in both mirrors with a generated bias pc: 2.6 %/V.
+3. Wider source mirror and cascodes, M5 cascode 80 um wide so that M5 keeps about 100 mV of V_DS:
+   1.6 %/V.
+4. Longer M2 cascode (l=10), a pc diode of one sixteenth aspect ratio so that the mirror pfets keep
+   0.2 V of V_SD, w=6 cascodes: 1.2 %/V for the core alone.
+
+The remaining sensitivity comes mostly from the DIBL of M2 (about 8.5 mV/V for nfet_01v8_lvt at l=10),
+which moves V_DS3 by 20 uV over the supply range because the M2 cascode itself passes 2 mV of the 0.4 V
+swing of pb. nfet_01v8 for M1 and M2 halves the DIBL and gives 0.7 %/V, but its larger slope factor
+raises V_DS3, and the output moved to 29 nA with +1580 ppm/C. That was not pursued.
+
+5. The steeper M3/M4 crossing below lowered the loop gain and gave 0.80 %/V for the core alone, but the
+   whole circuit read 1.10 %/V at ss_cold (``signoff run``), where the higher vb left the lvt M2
+   cascode 88 mV of V_DS, 51 mV above saturation.
+6. An nfet_01v8 cascode on M2 (one more threshold under vb) restores the margin and gives 0.65 %/V
+   for the core alone at the three corners; M5 and M7 were shortened again to re-centre the current
+   and the temperature coefficient.
+
+Temperature coefficient spread across corners
+---------------------------------------------
+
+The first cut read 332 ppm/C at tt but 1154 ppm/C at ss and 1.6 V (``dc temp`` of the core at each
+corner). The spread came from the supply, not the process: at ss and 1.8 V it read 419 ppm/C. It went
+away with the cascodes above.
+
+M5 out of weak inversion
+------------------------
+
+With the threshold step in both pairs, V_GS5 - V_TH5 equals Delta V_TH + (V_B - V_TH4) - eta V_T
+ln(2 K6/K7) for any choice of flavours. Condition (9) fixes Delta V_TH at about 15 mV and the bias loop
+needs about 0.12 V of overdrive on M4, so weak inversion of M5 needs 2 K6/K7 of several hundred. At
+I_OUT near 15 nA with K5 = 1/4 the temperature coefficient read 1000 to 2700 ppm/C, because M5 and M7
+drifted towards moderate inversion. M5, M6 and M7 were scaled up together (K6 = 96, K7 = 1/3, K5 = 3/4),
+which gave 90 to 150 ppm/C at the three corners on the core alone. The inversion indicator of M5 and M7
+still reads 0.83 to 0.89 against the plan's 0.9.
+
+Junction leakage above 50 C
+---------------------------
+
+With the junction areas in place, I_OUT rose by 2 % between 50 and 70 C (``dc temp`` of the core at tt,
+243 ppm/C). With the areas of M1 and M2 set to zero the rise went away. M2 has four times the drain
+junction of M1, so at 70 C the two branches lose unequal current to the substrate, and the loop amplifies
+the difference. A grounded-gate nfet on nb gives that node the drain junction of M2, and the
+temperature coefficient of the core fell to 142 to 281 ppm/C.
+
+DAC units against the source mirror
+-----------------------------------
+
+A DAC unit of w=0.97 l=20 against the source mirror of w=8 l=20 gave four times the intended sink
+current (``.op`` of core and mirror at tt). A narrow pfet_01v8 has a threshold about 90 mV lower than a
+wide one. The source mirror is now eight fingers of w=1 l=20, and each DAC unit is one such finger.
+
+Triode resistor in the ng filter
+--------------------------------
+
+The plan's filter, a MIM on ng behind a long triode nfet with its gate at vdd, gave 18 dB of rejection,
+and 7 dB with five segments (transient with 50 mV at 1 MHz, tt). The gate of the triode nfet couples the
+supply ripple straight into the filtered node. A MIM from ng to vss with no resistor gives 36 dB, because
+the ripple that reaches ng is the divider of the DAC drain junctions against that capacitor.
+
+Slow relaxation of the bias loop
+--------------------------------
+
+After every kick the sink currents overshot (115 nA at 60 us) and took 400 to 600 us to come within
+5 % (``signoff sim`` of the startup bench at tt). An AC current into vb showed why: the loop raises the
+node impedance of vb from 6 MOhm (1/g_m of M4) to 54 MOhm, a loop gain of 0.88, and with about 6 pF on
+vb the loop settles with a time constant of 320 us. With K3 = 2 K4 the currents of M3 and M4 cross at a
+shallow angle. Three changes were tried:
+
+1. Smaller cascodes on vb (one M5 cascode finger instead of four): 9 % faster, not kept.
+2. K2/K1 = 2 with K3 = 3.3 K4: the same relaxation, with 1200 ppm/C.
+3. K3 = 2.5 K4 (M3 of four segments): the loop gain fell, vb rose by 85 mV, and the time constant
+   dropped to 100 us. M5 (one finger, l=12), M7 (l=3) and a source mirror of 13 unit fingers re-centred
+   the output current and the temperature coefficient. Kept.
+
+The kick strength cannot fix the rest. A weak kick (w=0.5 l=10x20 or more) starts the loops only after
+150 to 400 us, and a strong one (l=2x20) overshoots fivefold. The chosen l=4x20 reaches 5 % within
+225 us at ss_cold and within about 400 us at tt and ff_hot. The startup rows stay on the pending list,
+because a start-up within 200 us needs a bias loop that settles several times faster.

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They worked concrete
+cases by hand, with the reference papers and the PDK model cards, and ran no simulation. A second
+reading of the plan added two start-up cases (S1 and S2). Each case below was shown with a failing
+example, and the plan was changed as stated. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Run that covers it
+   * - R1
+     - serious
+     - The bias loop amplifies mismatch. vb sits where the M3 and M4 currents cross at a shallow angle,
+       so a pfet ratio error e moves ln I_OUT by several times e, and a threshold offset of M1 to M4
+       moves vb by two to three times the offset. With 20 um2 devices sigma(I_OUT) is 17 to 33 %.
+     - Each device is sized with its closed-loop gain, found by simulation (a 1 mV threshold step of
+       each group), and the budget is printed with the kit's own mismatch coefficients. The steeper
+       M3/M4 crossing (K3 = 2.5 K4) lowered the gains. The budget is still above the 8 % target (11.4 %
+       first order, 13.9 % over 10 seeds), but every one of the 40 samples trims into 5 % (worst
+       4.1 %).
+     - ``python3 -m sizing.circuit`` (budget and a 10-seed Monte Carlo of the core); row trim_mismatch
+   * - R2
+     - serious
+     - The SS and FF threshold shift scales with each device's width, so a narrow M4 against a wide M7
+       shifts the 0 K threshold difference by 7.7 mV at ss_cold (about 700 ppm/C). A flavour step in one
+       pair alone moves it by about 140 mV, where condition (9) needs about 15 mV.
+     - The flavour step is in both pairs (M4 nfet_01v8 against M5 nfet_01v8_lvt, M6 lvt against M7
+       nfet_01v8), and M4 to M7 share the finger width of 1 um. The residual is set by length.
+     - ``python3 -m sizing`` prints a, b and the shifts; row tc at ss_cold and ff_hot
+   * - R3
+     - serious
+     - Supply rejection at 1 MHz is set by the output gate lines. pg and ng are capacitive dividers
+       between their gate load to the supply and their femtofarads to ground, giving -8 to +12 dB.
+     - virna_filter places MIM from pg to vdd and from ng to vss. The triode nfet of the plan was
+       dropped, because its gate at vdd coupled the ripple into ng (see the design notes).
+     - row psrr at every corner
+   * - R4
+     - serious
+     - A MIM on vb breaks start-up, because after the kick only I3 - I4 charges it.
+     - vb carries gate capacitance only. The filter is on pg and ng, outside the bias loop. The
+       start-up injects until replicas of the loop currents are up.
+     - row startup at ss_cold
+   * - R5
+     - serious
+     - Sinks held from the rippling vdd node carry 0.31 nA per fF of drain at 1 MHz, which alone
+       reads 1 to 8 dB.
+     - Every bench holds the sinks from quiet DC sources referred to vss.
+     - test ``test_one_femtofarad_reads_its_ripple`` (a bare 1 fF load reads 0.314 nA); row psrr
+   * - R6
+     - serious
+     - One code serves four sinks. The best code misses 20 nA by up to r/30, so a 2 % spread between
+       sinks fails the 40 samples.
+     - Sinks sized for 0.5 % sigma between them, DAC units for 3 %.
+     - row trim_mismatch, which reads every sink at the chosen code
+   * - R7
+     - serious
+     - A startup bench that compares each sink with its own late value passes a circuit that never
+       starts.
+     - The run fails, and reads as its whole length, unless the value at 600 us lies in 14 to 28 nA
+       and holds within 0.5 % to 1.2 ms. A planted fault removes the kick.
+     - tests ``test_settle_fails_a_dead_or_drifting_reference``; fault ``no_startup_kick_function``
+       (caught by function_typical); fault ``no_startup_kick`` on row startup, pending while that
+       row fails
+   * - R8
+     - moderate
+     - M5 only at threshold misplaces the temperature coefficient by about 220 ppm/C.
+     - The indicator of M1, M2, M5, M6 and M7 is printed at every corner. Only M6 reaches 0.9. M5 (0.69 to
+       0.76) is in moderate inversion, because the threshold difference that zeroes the temperature coefficient
+       and the overdrive that the bias loop needs leave it little room (see the design notes). The
+       temperature coefficient was therefore set on ``dc temp`` sweeps, not on equation (8).
+     - ``python3 -m sizing.circuit``; row tc
+   * - R9
+     - moderate
+     - A trim search that powers up for each code runs 688 transients.
+     - One transient a run, stepping the 16 codes.
+     - bench trim; CI wall time in the README
+   * - R10
+     - moderate
+     - Long pfets need about 1.1 V of V_SG at ss_cold, which leaves little for cascodes at 1.6 V.
+     - V_DS - V_DSsat of every device at ss_cold is printed, and every cascode pair has 100 mV or more
+       with the nfet_01v8 cascode on M2.
+     - ``python3 -m sizing.circuit``; rows function and line at ss_cold
+   * - S1
+     - serious
+     - virna_source has its own zero state. With I_B correct and pg at vdd, M7 is off and nothing
+       charges the M6/M7 gate, while a start-up that senses only I_B has turned off.
+     - virna_startup senses a replica of the pg current as well as of I_B, and kicks both loops.
+     - figure zero_source_settle_us of bench startup, held by the project's row startup_zero_source
+   * - S2
+     - serious
+     - A reference that stays dead after the forced zero state or a dip to 0.8 V passed sign-off,
+       because no row read those figures.
+     - Four more benches force the zero state of virna_bias, of virna_source and of both (through the
+       operating point, with the start-up flags left high) and apply the dip. Each has a row of its own,
+       held to the 200 us of the startup row, and a run that does not recover reads as its whole length.
+     - rows startup_zero_bias, startup_zero_source, startup_zero_both, startup_dip (pending while the
+       late relaxation fails the 0.5 % rule)
