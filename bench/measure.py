@@ -52,6 +52,17 @@ def final_currents(table):
     return [table[name][-1] * 1e9 for name in SINKS]
 
 
+def window_mean(time, signal, window):
+    # trapezoidal integration rings a small current from sample to sample, so no single sample serves
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError(f"record is shorter than the {window * 1e6:.0f} us window")
+    grid = np.linspace(start, time[-1], 2001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
 def box_tc_ppm(temperature, current):
     temperature = np.asarray(temperature, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -181,7 +192,7 @@ def bench_startup(folder, event, startup_current):
     table = read_table(os.path.join(folder, "startup.txt"), SINKS + ("istartup",))
     print(f"settle_us = {settle_us(table['time'], [table[name] for name in SINKS], event):.2f}")
     if startup_current:
-        print(f"startup_na = {table['istartup'][-1] * 1e9:.4f}")
+        print(f"startup_na = {window_mean(table['time'], table['istartup'], 200e-6) * 1e9:.4f}")
 
 
 def bench_supply(folder):

@@ -35,8 +35,9 @@ Trim DAC and sinks (virna_mirror)
   Each DAC unit is one finger of the source mirror (pfet w=1 l=20, about 2 nA) under its own cascode.
   Seven units always feed ng, and the groups of 1, 2, 4 and 8 units are steered by pfet pairs to ng or
   to vss, driven by CMOS inverters from trim0 to trim3. Steering keeps every unit running, so a code
-  change does not disturb pg through the units' gate charge. The sum, 30 nA at k = 8, feeds a cascoded nfet diode of three stacks (gate ng),
-  and each sink has two such stacks, so a sink carries two thirds of the DAC current. The sink cascodes
+  change does not disturb pg through the units' gate charge. The sum, 30 nA at k = 8, feeds a
+  cascoded nfet diode of three stacks (gate ng), and each sink has two such stacks, so a sink carries
+  two thirds of the DAC current. The sink cascodes
   (gate ncas) run in weak inversion and leave the main stacks about 0.2 V of V_DS, so a sink holds its
   current from 0.4 V up.
 
@@ -52,7 +53,8 @@ Start-up (virna_startup)
   threshold. The source flag is pulled up by a pg replica and pulled down by a small copy of the M1
   current, so it falls when the source loop is off while the bias loop runs. While either flag is low,
   a NAND gate and an inverter turn on long pfets that inject about 0.1 uA into the diodes nb, vb and
-  ns. Once both flags sit at vdd, no current flows in the gate, and the block draws 0.1 to 0.5 nA.
+  ns. Once both flags sit at vdd, no current flows in the gate, and the block draws 0.3 to 0.6 nA
+  (row startup_current).
 
 Changes from the 0.35 um original
 ---------------------------------

@@ -100,3 +100,21 @@ The kick strength cannot fix the rest. A weak kick (w=0.5 l=10x20 or more) start
 150 to 400 us, and a strong one (l=2x20) overshoots fivefold. The chosen l=4x20 reaches 5 % within
 225 us at ss_cold and within about 400 us at tt and ff_hot. The startup rows stay on the pending list,
 because a start-up within 200 us needs a bias loop that settles several times faster.
+
+Start-up current read from one sample
+-------------------------------------
+
+The startup bench first read the start-up block's current from the last sample of the transient. With
+trapezoidal integration that current rings from sample to sample; at ff_hot consecutive samples
+alternated between 1.31 and -0.09 nA around a mean of 0.61 nA. The figure is now the mean over the last
+200 us.
+
+Repeated kicks from the forced zero state
+-----------------------------------------
+
+From the forced zero state of the bias loop, the start-up block fires 11 to 16 times before the loops
+hold (single-copy transient of the block with the core). The bias flag rises as soon as pb falls below
+vb plus one threshold, so each kick is released early and the loop falls back. This is the repeated
+firing that the plan warns about. It recovers, but slowly, and it is one reason why the start-up rows
+are still missed. A release tied to the level of the loop current, not only to its presence, is the
+fix still to be made.

@@ -3,7 +3,7 @@
 .subckt virna_bias vdd vss vb pb pc nb
 
 * pfet mirror, three branches
-* w=2 l=4x20: strong inversion at 7 nA (V_SG about 1.0 V), 160 um2 each for a 0.4 % ratio sigma
+* w=2 l=4x20: strong inversion at about 18 nA, 160 um2 each for a ratio sigma near 0.4 %
 xmp1a nb_c pb mp1_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1b mp1_1 pb mp1_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1c mp1_2 pb mp1_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +43,7 @@ xmqp14 mq_13 pc mq_14 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmqp15 mq_14 pc mq_15 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp16 mq_15 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m1: diode, K1 = 2 units of w=5 l=10, weak inversion at 7 nA
+* m1: diode, K1 = 2 units of w=5 l=10, close to weak inversion at 18 nA
 xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -51,7 +51,7 @@ xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58
 * equal current to the substrate; held off by its grounded gate
 xm1x nb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* m2: K2/K1 = 4, so V_DS3 = eta V_T ln 4 (about 45 mV)
+* m2: K2/K1 = 4, so V_DS3 = eta V_T ln 4 (about 40 mV)
 xm2a m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2b m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm2c m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58

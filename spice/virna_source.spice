@@ -34,7 +34,7 @@ xmp6_13 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xmp5k pg pc pg_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp6k ns pc ns_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* m5 cascode, gate vb, 80 um wide so that its V_GS stays near 0.3 V and m5 keeps about 85 mV of V_DS
+* m5 cascode, gate vb, 80 um wide so that its V_GS stays near 0.3 V and m5 keeps about 0.16 V of V_DS
 xmc5a pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5b pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5c pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -47,7 +47,7 @@ xm5 m5_d vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=9 ad=0.29 as=0.29 pd=2.58 p
 xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m6: lvt diode, K6 = 96, so 2 K6/K7 = 288 and vp sits near 0.25 V
+* m6: lvt diode, K6 = 96, so 2 K6/K7 = 346 and vp sits near 0.24 V
 xm6_1 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_2 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_3 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

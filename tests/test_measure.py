@@ -197,6 +197,15 @@ def test_settle_needs_the_whole_record():
         measure.settle_us(time, [current], 10e-6)
 
 
+def test_window_mean_of_a_ringing_current():
+    time = np.linspace(0, 1e-3, 2001)
+    ringing = np.where(np.arange(time.size) % 2 == 0, 1.31e-9, -0.09e-9)
+    assert measure.window_mean(time, ringing, 200e-6) == pytest.approx(0.61e-9, rel=0.02)
+    assert measure.window_mean(time, np.full_like(time, 0.4e-9), 200e-6) == pytest.approx(0.4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, ringing, 2e-3)
+
+
 def test_startup_bench_prints_both_figures(tmp_path, capsys):
     time, current = startup_record(80e-6)
     write_sinks(str(tmp_path / "startup.txt"), time, [current] * 4 + [np.full_like(time, 0.4e-9)],

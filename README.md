@@ -80,4 +80,5 @@ at the tt, ss_cold and ff_hot corners and with 40 fixed-seed mismatch samples. I
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 the pending list (signoff/pending), which `make test` and CI print.
 
-CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`.
+CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
+beside the shared documents, with an empty HOME, it took 403 s on 8 cores.
