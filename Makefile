@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/virna.toml
-BENCHES := function tc trim line psrr startup supply noise
+BENCHES := function tc trim line psrr startup startup_zero_bias startup_zero_source startup_zero_both startup_dip supply noise
 
 .PHONY: all table sizing check test clean $(addprefix sim-,$(BENCHES))
 

@@ -92,7 +92,8 @@ example, and the plan was changed as stated. No requirement was eased.
      - virna_source has its own zero state. With I_B correct and pg at vdd, M7 is off and nothing
        charges the M6/M7 gate, while a start-up that senses only I_B has turned off.
      - virna_startup senses a replica of the pg current as well as of I_B, and kicks both loops.
-     - figure zero_source_settle_us of bench startup, held by the project's row startup_zero_source
+     - bench startup_zero_source and the project's row of that name (pending: it recovers, in 523 to
+       623 us)
    * - S2
      - serious
      - A reference that stays dead after the forced zero state or a dip to 0.8 V passed sign-off,

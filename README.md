@@ -47,7 +47,7 @@ table. Each entry is the worst of the four sinks and of both compliance ends.
 | line: 1.6 to 2.0 V | at most 1 %/V | 0.79 | 0.88 | 0.70 | met |
 | psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 61.8 | 54.1 | 54.1 | met |
 | startup: within 5 % after a 10 us ramp | at most 200 us | 453 us to 5 %, fails the 0.5 % drift rule | 302 us | 452 us | pending |
-| startup_current | at most 1 nA | 0.43 | 0.29 | 0.61 | met |
+| startup_current: mean of the last 200 us | at most 1 nA | 0.42 | 0.29 | 0.61 | met |
 | supply: total at mid trim, sinks included | at most 400 nA | 237 nA | | | met |
 | noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.24 % | 0.25 % | 0.23 % | met |
 | model: model against transistors | at most 3 % | | | | not built |
@@ -81,4 +81,4 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 403 s on 8 cores.
+beside the shared documents, with an empty HOME, it took 384 s on 8 cores.
