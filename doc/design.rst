@@ -12,6 +12,10 @@ current by (7 + k)/15 for trim code k, and four cascoded nfet sinks copy the sum
 Operation
 ---------
 
+The voltages and currents in this section are from the schematic: operating points of
+``python3 -m sizing.circuit`` at tt, AC and transient runs of the core in plain ngspice, and
+``signoff run signoff/virna.toml`` for the row figures.
+
 Bias loop (virna_bias)
   M1 and M2 run near weak inversion with K2/K1 = 4, so the triode resistor M3 sees V_DS3 = eta V_T
   ln 4, about 40 mV. M3 (gate vb, K3 = 1/80) and the diode M4 (K4 = 1/200) carry the same current I_B,

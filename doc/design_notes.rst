@@ -105,8 +105,8 @@ Start-up current read from one sample
 -------------------------------------
 
 The startup bench first read the start-up block's current from the last sample of the transient. With
-trapezoidal integration that current rings from sample to sample; at ff_hot consecutive samples
-alternated between 1.31 and -0.09 nA around a mean of 0.61 nA. The figure is now the mean over the last
+trapezoidal integration that current rings from sample to sample; in a plain ngspice run of the bench
+at ff_hot consecutive samples alternated between 1.31 and -0.09 nA around a mean of 0.61 nA. The figure is now the mean over the last
 200 us.
 
 Repeated kicks from the forced zero state
