@@ -6,6 +6,8 @@ VIRNA start-up testbench
 * 10 us supply ramp behind the 20 ohm grid
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -6,6 +6,8 @@ VIRNA start-up testbench, supply dip
 * power-up, then 0.8 V from 400 us to 450 us with 1 us edges
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd} 400u {vdd} 401u 0.8 450u 0.8 451u {vdd})
 
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

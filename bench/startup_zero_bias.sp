@@ -8,6 +8,8 @@ vsup sup 0 dc {vdd}
 * bias loop held in its zero state by the operating point, with both start-up flags left high
 .ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -9,6 +9,8 @@ vsup sup 0 dc {vdd}
 .ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
 + v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource.vp)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -8,6 +8,8 @@ vsup sup 0 dc {vdd}
 * source loop held in its zero state while the bias loop runs, with both start-up flags left high
 .ic v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource.vp)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -15,6 +15,8 @@ vs1 isink1 0 dc 0.4
 vs2 isink2 0 dc {vdd-0.4}
 vs3 isink3 0 dc {vdd-0.4}
 
+.options method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale

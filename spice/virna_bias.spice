@@ -85,10 +85,4 @@ xm4h m4_7 vb m4_8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 xm4i m4_8 vb m4_9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4j m4_9 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, estimated; removed once drawn
-cw_pb pb vdd 20f
-cw_nb nb vss 10f
-cw_vb vb vss 20f
-cw_r r vss 10f
-cw_pc pc vdd 20f
 .ends virna_bias

@@ -145,8 +145,4 @@ xm6_94 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xm6_95 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_96 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, estimated; removed once drawn
-cw_pg pg vdd 20f
-cw_ns ns vss 20f
-cw_vp vp vss 30f
 .ends virna_source
