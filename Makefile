@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/virna.toml
 BENCHES := function tc trim line psrr startup startup_zero_bias startup_zero_source startup_zero_both startup_dip supply noise
 
-.PHONY: all table sizing check test clean $(addprefix sim-,$(BENCHES))
+.PHONY: all table sizing check test clean crossings $(addprefix sim-,$(BENCHES))
 
 all: table
 
@@ -13,14 +13,47 @@ table: $(addprefix sim-,$(BENCHES))
 $(addprefix sim-,$(BENCHES)): sim-%:
 	@signoff sim $(CONFIG) $* --corner tt > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 
+# the shortest bench of each block at the crossings that CI leaves out, two simulations at a time
+CROSSINGS_CONFIG := crossings/virna_crossings.toml
+CROSSINGS := ss_1v6_70c ff_1v6_70c ff_2v0_0c sf_1v6_0c sf_2v0_70c fs_1v6_0c fs_2v0_70c ss_rclow_1v6_0c ff_rchigh_2v0_70c
+CROSSING_BENCHES := function tc line startup psrr
+RAMPS := tt_ramp_10ms ss_cold_ramp_10ms tt_ramp_1ms ss_cold_ramp_1ms
+CROSSING_RUNS := $(addsuffix .startup_ramp,$(RAMPS)) $(foreach crossing,$(CROSSINGS),$(addprefix $(crossing).,$(CROSSING_BENCHES)))
+
+# The runs take a copy of the project made at the start, so that an edit during the quarter hour
+# of simulation cannot mix two circuits in one table.
+crossings:
+	@rm -rf build/crossings
+	@mkdir -p build/crossings/tree
+	@git ls-files -z -co --exclude-standard | tar --null --ignore-failed-read -T - -cf - | tar -xf - -C build/crossings/tree
+	@{ git rev-parse --short HEAD; git status --short -- spice bench signoff crossings; } > build/crossings/source.txt
+	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS:%=build/crossings/logs/%.log)
+	@cd build/crossings/tree && $(PYTHON) crossings/table.py .. $(CROSSING_RUNS) --config $(CROSSINGS_CONFIG) --out ../table.md
+
+# a run that fails still writes its log, and the table shows it as failed
+build/crossings/logs/%.log:
+	@mkdir -p $(@D)
+	@echo "crossing $(word 1,$(subst ., ,$*)), bench $(word 2,$(subst ., ,$*))"
+	@cd build/crossings/tree && signoff sim $(CROSSINGS_CONFIG) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out ../runs/$* > ../logs/$*.log 2>&1; echo "signoff exit $$?" >> ../logs/$*.log
+
 sizing:
 	$(PYTHON) -m sizing
 	$(PYTHON) -m sizing.circuit
 
+.PHONY: layout layout-plot
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(PYTHON) layout/virna_core.py
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/virna_core.gds doc/virna_core_layout.png
+
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: check
+test: check layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

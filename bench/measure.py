@@ -210,6 +210,11 @@ def bench_noise(folder):
     print(f"noise_pct = {noise / current * 100:.5f}")
 
 
+def bench_core(folder):
+    table = read_table(os.path.join(folder, "core.txt"), ("temp-sweep", "iout"))
+    print(f"tc_ppm = {box_tc_ppm(table['temp-sweep'], table['iout']):.2f}")
+
+
 def main(argv):
     if len(argv) < 2:
         raise SystemExit("usage: measure.py BENCH [arguments]")
@@ -231,6 +236,8 @@ def main(argv):
         bench_supply(folder)
     elif bench == "noise":
         bench_noise(folder)
+    elif bench == "core":
+        bench_core(folder)
     else:
         raise SystemExit(f"measure.py: unknown bench {bench}")
 

@@ -33,9 +33,8 @@ CORNERS = (
 TYPICAL = "tt"
 COLD = "ss_cold"
 
-# core and a cascoded copy of the output current
-BENCH = (
-    "xcore vdd 0 pb pc pg nb ns vb virna_core",
+# cascoded copy of the output current
+LOAD_COPY = (
     *(f"xl1{finger} d1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58" for finger in "abcdefgh"),
     "xl2 d2 pc d1 vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58",
 )
@@ -84,9 +83,18 @@ class OperatingPoint:
 
 # netlist
 
+def bench(core=CORE, library=None):
+    # the core's ports after vdd and vss keep their names as nodes of the bench
+    library = netlist.read_library(core) if library is None else library
+    cell = library.get("virna_core")
+    if cell is None or cell.ports[:2] != ("vdd", "vss"):
+        raise CircuitError(f"{core} has no subcircuit virna_core with vdd and vss as its first ports")
+    return (f"xcore vdd 0 {' '.join(cell.ports[2:])} virna_core", *LOAD_COPY)
+
+
 def core_groups(core=CORE):
     library = netlist.read_library(core)
-    transistors = netlist.read_bench(BENCH, library)
+    transistors = netlist.read_bench(bench(core, library), library)
     top_nodes = {node for transistor in transistors
                  for node in (transistor.drain, transistor.gate, transistor.source, transistor.bulk) if "." not in node}
     found = netlist.groups(transistors, outside=top_nodes)
@@ -116,7 +124,7 @@ def head(title, header_path, corner, extra=(), core=CORE):
         f".include {header_path}",
         *extra,
         f".include {core}",
-        *BENCH,
+        *bench(core),
         f"vdd vdd 0 {corner.supply:g}",
         f"vl d2 0 {LOAD_VOLTAGE:g}",
         NODESET,
@@ -161,16 +169,22 @@ def gain_cases(groups):
     return cases
 
 
-def gain_deck(corner, header_path, cases, nominal, output, shift=SHIFT, core=CORE):
-    lines = head(f"virna_core threshold steps at {corner.name}", header_path, corner, core=core)
-    lines += ["op", *block("base", [OUTPUT], output)]
+def step_lines(cases, nominal, output, shift=SHIFT, vector=OUTPUT):
+    lines = []
     for label, transistors in cases:
         resting = [nominal[transistor.path] for transistor in transistors]
         for sign, mark in ((1, "+"), (-1, "-")):
             lines += alter_lines(transistors, [shifted(transistor, value, sign, shift)
                                                for transistor, value in zip(transistors, resting)])
-            lines += ["op", *block(f"{label} {mark}", [OUTPUT, transistors[0].probe("delvto")], output)]
+            lines += ["op", *block(f"{label} {mark}", [vector, transistors[0].probe("delvto")], output)]
         lines += alter_lines(transistors, resting)
+    return lines
+
+
+def gain_deck(corner, header_path, cases, nominal, output, shift=SHIFT, core=CORE):
+    lines = head(f"virna_core threshold steps at {corner.name}", header_path, corner, core=core)
+    lines += ["op", *block("base", [OUTPUT], output)]
+    lines += step_lines(cases, nominal, output, shift)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -227,8 +241,8 @@ def take(blocks, label, names, source="print"):
     return [blocks[label][name] for name in names]
 
 
-def output_current(blocks, label, source="print"):
-    (current,) = take(blocks, label, [OUTPUT], source)
+def output_current(blocks, label, source="print", output=OUTPUT):
+    (current,) = take(blocks, label, [output], source)
     if current < START_FLOOR:
         raise CircuitError(f"{source}: I_OUT is {current:g} A in case {label}, the loop did not start")
     return current
@@ -242,9 +256,10 @@ def operating_points(blocks, transistors, source="print"):
     return points
 
 
-def check_log(log_path):
+def check_log(log_path, allowed=()):
     text = Path(log_path).read_text(errors="replace")
-    warnings = [line.strip() for line in text.splitlines() if WARNING.search(line)]
+    warnings = [line.strip() for line in text.splitlines()
+                if WARNING.search(line) and not any(pattern.fullmatch(line.strip()) for pattern in allowed)]
     if warnings:
         raise CircuitError(f"ngspice warned in {log_path}: {warnings[0]}")
 
@@ -253,7 +268,7 @@ def result_path(run_dir, name):
     return Path(run_dir) / f"{name}.out"
 
 
-def simulate(deck_text, run_dir, name, ngspice="ngspice"):
+def simulate(deck_text, run_dir, name, ngspice="ngspice", allowed=()):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{name}.spice"
@@ -264,7 +279,7 @@ def simulate(deck_text, run_dir, name, ngspice="ngspice"):
     output.unlink(missing_ok=True)
     deck_path.write_text(deck_text)
     run_ngspice(deck_path, log_path, ngspice)
-    check_log(log_path)
+    check_log(log_path, allowed)
     if not output.is_file():
         raise CircuitError(f"ngspice wrote no results for {deck_path}")
     return parse_print(output.read_text(), str(output))
@@ -323,12 +338,12 @@ class Share:
     positions: tuple
 
 
-def group_share(group, blocks, base, coefficients, shift=SHIFT, source="print"):
+def group_share(group, blocks, base, coefficients, shift=SHIFT, source="print", output=OUTPUT):
     centrals, lowers, uppers = [], [], []
     for index in range(group.segments):
         label = group.name if group.segments == 1 else f"{group.name}.{index + 1}"
-        upper = output_current(blocks, f"{label} +", source)
-        lower = output_current(blocks, f"{label} -", source)
+        upper = output_current(blocks, f"{label} +", source, output)
+        lower = output_current(blocks, f"{label} -", source, output)
         centrals.append(mismatch.central_gain(lower, upper, shift))
         below, above = mismatch.one_sided_gains(lower, base, upper, shift)
         lowers.append(below)

@@ -279,6 +279,10 @@ def group_name(chains):
         name = leaves[0]
     else:
         name = common_prefix(leaves)
+    return label(name)
+
+
+def label(name):
     return name[1:].upper() if name.startswith("x") else name.upper()
 
 
@@ -293,8 +297,16 @@ def groups(transistors, outside=()):
     result = []
     for (flavour, width, length, _, _, _, _), chains in keyed.items():
         result.append(Group(group_name(chains), flavour, width, length, chains))
+
+    # a name found in two blocks is prefixed with each block's instance name (BIAS.MP5 and SOURCE.MP5)
+    names = [group.name for group in result]
+    for group in result:
+        path = group.transistors[0].path
+        if names.count(group.name) > 1 and "." in path:
+            group.name = f"{label(path.rsplit('.', 2)[-2])}.{group.name}"
     names = [group.name for group in result]
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
-        raise NetlistError(f"device names {', '.join(duplicates)} stand for more than one group")
+        places = [group.transistors[0].path for group in result if group.name in duplicates]
+        raise NetlistError(f"device names {', '.join(duplicates)} stand for more than one group ({', '.join(places)})")
     return result

@@ -102,15 +102,15 @@ def raw_name(temp_c):
     return f"raw_{temp_c:g}.txt"
 
 
-def read_wrdata(path, columns=6):
+def read_wrdata(path, columns=6, scale="v-sweep"):
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"ngspice wrote no data file {path}")
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise SweepError(f"{path} holds no data rows")
-    if not lines[0].split() or lines[0].split()[0] != "v-sweep":
-        raise SweepError(f"{path}:1: expected a v-sweep header, found {lines[0]!r}")
+    if not lines[0].split() or lines[0].split()[0] != scale:
+        raise SweepError(f"{path}:1: expected a {scale} header, found {lines[0]!r}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):

@@ -3,7 +3,8 @@
 .subckt virna_bias vdd vss vb pb pc nb
 
 * pfet mirror, three branches
-* w=2 l=4x20: strong inversion at about 18 nA, 160 um2 each for a ratio sigma near 0.4 %
+* w=2 l=4x20: strong inversion at about 48 nA, 160 um2 each; shorter pfets made the pb pole
+* faster but led the slope budget (about 170 ppm/C for mp2 at l=2x20)
 xmp1a nb_c pb mp1_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1b mp1_1 pb mp1_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1c mp1_2 pb mp1_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,7 +26,7 @@ xmp4k vb pc vb_c vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps
 
 * cascode bias: half of I_B into a pfet diode of one sixteenth the aspect ratio, so that the
 * mirror pfets keep about 0.2 V of V_SD behind their cascodes
-xmq pc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmq pc nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmqp1 pc pc mq_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp2 mq_1 pc mq_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp3 mq_2 pc mq_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,46 +44,49 @@ xmqp14 mq_13 pc mq_14 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmqp15 mq_14 pc mq_15 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp16 mq_15 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m1: diode, K1 = 2 units of w=5 l=10, close to weak inversion at 18 nA
-xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* m1: diode, K1 = 2 units of w=10 l=20, weak inversion at 48 nA; 400 um2, because the
+* m1/m2 offset reaches the slope of the output through the loop
+xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * leakage match: gives nb the drain junction of m2, so that above 50 C the two branches lose
 * equal current to the substrate; held off by its grounded gate
-xm1x nb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm1x nb vss vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* m2: K2/K1 = 4, so V_DS3 = eta V_T ln 4 (about 40 mV)
-xm2a m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2b m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2c m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2d m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2e m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2f m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2g m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* m2: K2/K1 = 4 in the same unit, so V_DS3 = eta V_T ln 4 (about 45 mV)
+xm2a m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2b m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2c m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2d m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2e m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2f m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2g m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m2 cascode, gate vb, nfet_01v8 (w=10 l=10): holds V_DS2 while pb follows the supply, and its
 * higher threshold leaves it about 0.2 V of V_DS at ss_cold, where an lvt cascode had 88 mV
 xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* m3: triode MOS resistor, K3 = 2.5 K4 (w=1 l=4x20); with K3 = 2 K4 the currents of m3 and m4
-* crossed so flatly that the loop took 300 us to settle and amplified mismatch more
+* m3: triode MOS resistor, K3 = 3 K4 (w=1 l=4x13.33), which puts m4 0.3 V into strong inversion
+* and holds the loop's return ratio near 0.65; with K3 = 2 K4 the crossing was so flat that the
+* loop took 300 us to settle
 
-xm3a r vb m3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3b m3_1 vb m3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3c m3_2 vb m3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3d m3_3 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a r vb m3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b m3_1 vb m3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3c m3_2 vb m3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3d m3_3 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m4: diode that sets vb, nfet_01v8 (w=1 l=10x20), the upper half of the threshold step against m5
-xm4a vb vb m4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4b m4_1 vb m4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4c m4_2 vb m4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4d m4_3 vb m4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4e m4_4 vb m4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4f m4_5 vb m4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4g m4_6 vb m4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4h m4_7 vb m4_8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4i m4_8 vb m4_9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4j m4_9 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m4: diode that sets vb, nfet_01v8 (w=1 l=10x16), the upper half of the threshold step against m5;
+* I_B is about 48 nA, so that the loop settles with a time constant near 75 us
+xm4a vb vb m4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4b m4_1 vb m4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4c m4_2 vb m4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4d m4_3 vb m4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4e m4_4 vb m4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4f m4_5 vb m4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4g m4_6 vb m4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4h m4_7 vb m4_8 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4i m4_8 vb m4_9 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4j m4_9 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends virna_bias

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 UNIT = "w=1 l=20"
-STACK = 10
+STACK = 5
 
 
 def junction(width):
@@ -50,13 +50,14 @@ def netlist():
     for bit in range(4):
         lines.append(device(f"xip{bit}", f"trimb{bit}", f"trim{bit}", "vdd", "vdd", "pfet_01v8", 1, 1))
         lines.append(device(f"xin{bit}", f"trimb{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8", 0.5, 1))
-    lines += ["", "* nfet diode: three stacks of w=1 l=10x20 against two in each sink, so 30 nA of DAC",
-              "* current at mid trim gives 20 nA; strong inversion (about 0.12 V) for 0.3 % sink matching",
+    lines += ["", "* nfet diode: three stacks of w=1 l=5x20 against two in each sink, so 30 nA of DAC",
+              "* current at mid trim gives 20 nA; strong inversion for about 0.5 % sink matching. Stacks",
+              "* of l=10x20 put 16 pF on ng, which then settled within 5 % only 120 us after the core",
               device("xdk", "ng", "ncas", "dm", "vss", "nfet_01v8_lvt", 6, 1)]
     for name in "abc":
         lines += stack(f"d{name}", "dm", "ng", STACK)
     for sink in range(4):
-        lines += ["", f"* sink {sink}: lvt cascode in weak inversion, 400 um2 of main device"]
+        lines += ["", f"* sink {sink}: lvt cascode in weak inversion, 200 um2 of main device"]
         lines.append(device(f"xsk{sink}", f"isink{sink}", "ncas", f"sm{sink}", "vss", "nfet_01v8_lvt", 4, 1))
         for name in "ab":
             lines += stack(f"s{sink}{name}", f"sm{sink}", "ng", STACK)

@@ -40,14 +40,17 @@ xmc5b pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xmc5c pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5d pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=9 sets I_OUT near 26 nA
-xm5 m5_d vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=3x15.8 sets I_OUT near 20 nA and
+* gives m5 the area that its share of the slope budget needs
+xm5a m5_d vb m5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5b m5_1 vb m5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5c m5_2 vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m7: nfet_01v8 carrying 2 I, K7 = 2/3.6; its length trims the zero of the temperature coefficient
-xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=3.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m7: nfet_01v8 carrying 2 I, K7 = 2/2.1; its length puts the zero of the slope near 37 C
+xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m6: lvt diode, K6 = 96, so 2 K6/K7 = 346 and vp sits near 0.24 V
+* m6: lvt diode, K6 = 96, so 2 K6/K7 = 200 and vp sits near 0.2 V
 xm6_1 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_2 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_3 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

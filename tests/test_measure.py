@@ -230,3 +230,49 @@ def test_noise_ratio_and_dead_operating_point(tmp_path, capsys):
     (tmp_path / "noise.txt").write_text("inoise_total idc\n2e-12 1e-13\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(str(tmp_path))
+
+
+# core
+
+def write_core(path, temperature, current):
+    with open(path, "w") as handle:
+        handle.write("temp-sweep iout\n")
+        for row in zip(temperature, current):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_core(folder):
+    script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, script, "core"], env=env, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("slope_ppm", [100.0, 200.0, -200.0])
+def test_core_prints_its_slope(tmp_path, slope_ppm):
+    temperature = np.arange(0, 75, 5.0)
+    write_core(str(tmp_path / "core.txt"), temperature, 2e-9 * (1 + slope_ppm * 1e-6 * (temperature - 35)))
+    result = run_core(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == f"tc_ppm = {abs(slope_ppm):.2f}"
+
+
+def test_core_fails_without_its_record(tmp_path):
+    result = run_core(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_core_fails_on_a_garbled_record(tmp_path):
+    shutil.copy(os.path.join(CASES, "measure", "core_garbled.txt"), tmp_path / "core.txt")
+    result = run_core(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_core_fails_on_a_dead_or_reversed_current(tmp_path):
+    temperature = np.arange(0, 75, 5.0)
+    for current in (np.zeros_like(temperature), np.full_like(temperature, -2e-9)):
+        write_core(str(tmp_path / "core.txt"), temperature, current)
+        result = run_core(tmp_path)
+        assert result.returncode != 0
+        assert "=" not in result.stdout

@@ -10,7 +10,9 @@ python3 -m sizing --no-sweep           # report from the tables of the last run
 python3 -m sizing --corners tt sf fs   # other corners, tt first
 python3 -m sizing.circuit              # virna_core at tt, ss_cold and ff_hot, mismatch budget and samples
 python3 -m sizing.circuit --no-sweep --seeds 0
-python3 -m pytest tests/test_sizing.py tests/test_sizing_circuit.py
+python3 -m sizing.slope                # slope budget of the whole circuit at tt, ss_cold and ff_hot, 40 samples
+python3 -m sizing.slope --seeds 0 --spice DIR
+python3 -m pytest tests/test_sizing*.py
 ```
 
 PDK_ROOT must point at the PDK that holds sky130A. The runs use at most two ngspice processes, each on one thread. The device sweeps take a few seconds and the circuit run about half a minute. Decks, logs and tables are written to build/sizing/, which is not committed. `--no-sweep` refuses tables that were made for other values in the device table.
@@ -72,7 +74,7 @@ The V_DS of each row is the listed value, not the node voltage of the circuit at
 | ss_cold | ss | 1.6 V | 0 C |
 | ff_hot | ff | 2.0 V | 70 C |
 
-Each transistor's BSIM4 operating point (id, gm, vds, vdsat, vth, vgs, delvto) is read through `@m.<path>.msky130_fd_pr__<flavour>[param]` and written to build/sizing/circuit/op_CORNER.csv. The netlist is read to group the transistors into devices. Segments in series with one gate form a stack, and stacks of equal size between the same nodes form one group, named after their instances (xm6_1 to xm6_96 give M6). Every kit transistor must carry w, l, ad, as, pd and ps and no m or mult.
+Each transistor's BSIM4 operating point (id, gm, vds, vdsat, vth, vgs, delvto) is read through `@m.<path>.msky130_fd_pr__<flavour>[param]` and written to build/sizing/circuit/op_CORNER.csv. The netlist is read to group the transistors into devices. Segments in series with one gate form a stack, and stacks of equal size between the same nodes form one group, named after their instances (xm6_1 to xm6_96 give M6). A name that turns up in two blocks is prefixed with each block's instance name (BIAS.MP5 and SOURCE.MP5). Every kit transistor must carry w, l, ad, as, pd and ps and no m or mult.
 
 | table | method |
 |---|---|
@@ -101,3 +103,29 @@ sw_mm_vth0 is read from models_global.spice (3.356, 5.456 and 5.856 mV um), and 
 ### Mismatch samples
 
 Each sample sets `.param MC_MM_SWITCH=1` and `.option seed=N` (N = 1 to 10), as the sign-off runs mismatch, and resets the load copy's delvto to its nominal value so that only the core varies. The sample sigma of ln I_OUT is printed beside the budget, with its own uncertainty sigma / sqrt(2 (N - 1)). Each sample is also compared with the first-order sum of its delvto draws times the budget's gains, and the draws of every flavour are checked against the sigma that the budget uses (rms ratio within 0.8 to 1.25).
+
+## Slope budget
+
+A threshold offset that does not scale with temperature moves the slope of ln I by dg/dT per volt, where g is its gain d ln I / d|V_TH|. `python3 -m sizing.slope` measures this for every group of the core in the whole circuit (virna with the start-up, the mirror and the filter) and adds the groups up as the mismatch budget does. The testbench follows the tc bench: mid trim (code 8), vdd through 20 ohms, isink0 and isink1 held at 0.4 V and isink2 and isink3 at vdd - 0.4 V. The output is the current of isink0.
+
+| corner | process | vdd | temperatures of the steps |
+|---|---|---|---|
+| tt | tt | 1.8 V | 0, 27 and 70 C |
+| ss_cold | ss | 1.6 V | 0, 27 and 70 C |
+| ff_hot | ff | 2.0 V | 0, 27 and 70 C |
+
+The netlists of spice/ are copied to build/sizing/slope/spice/ first, and every deck of the run includes the copy, so a run sees one version of the core even while spice/ is being edited. `--spice` takes the netlists from another folder. The core is the one virna_core instance of virna, and its groups are found as in the circuit run. Every name of the device table must match a group, in any block and with or without a trailing number (MP matches MP1, M5 matches M5_0), otherwise the run stops and lists the groups it found.
+
+| table | method |
+|---|---|
+| slope budget, each corner | g of every group at 0, 27 and 70 C from +-1 mV delvto steps, each segment position of a stack on its own; slope gain (g(70 C) - g(0 C)) / 70 K in ppm/C per mV, printed beside -g(27 C)/T, which is the slope gain of a g that scales as 1/T; sigma of the slope is sqrt(sum over positions of S_k^2 / P) sigma(V_TH) with the per-segment sigma of the mismatch budget; groups sorted by contribution, with their share of the variance |
+| totals | root sum of squares at each corner and the largest three groups, with the design target of 120 ppm/C at tt printed beside it (not a pass or fail) |
+| nominal slope | least-squares slope of ln I over 0 to 70 C in 5 C steps, the temperature where the slope of a quadratic fit of ln I crosses zero (design target near 35 C), and the box TC of the tc bench |
+| mismatch samples | 40 seeds at tt (`.param MC_MM_SWITCH=1`, `.option seed=N`, N = 1 to 40, `.dc temp 0 70 5`); slope of each sample, its first-order prediction from the core's delvto draws times the slope gains, and the box TC; the sample sigma of the slope is printed with its uncertainty sigma / sqrt(2 (N - 1)) beside the budget, and the worst box TC with its seed |
+
+The samples draw mismatch in every device of the circuit, the mirror and the sinks included, while the budget counts the core only. The sigma of the difference between each sample's slope and its first-order prediction shows how much the rest and the second-order terms add.
+
+Each corner first runs one deck at 27 C with a nodeset on four core nodes, which settles both loops, and writes all node voltages with `wrnodev`. The step decks start from these voltages as a full nodeset, which takes each operating point in a few Newton steps instead of a gmin ramp of about a second. The base point of each step deck must match the sink current of that first deck (within 1e-4), a step that moves the sink current by more than a factor of 1.5 stops the run, and the delvto read back after each step must be the value written. Two warnings are accepted: the negative Eta0 that BSIM4 notes in the ss bin of nfet_01v8 at w=0.5 l=1 (the trim inverters), and a failed dynamic gmin ramp, after which ngspice tries true gmin and source stepping and warns again if those fail. Any other warning stops the run.
+
+Decks, logs, the tables budget_CORNER.csv (gains in 1/V, slope gains in 1/(V K), sigmas in V and 1/K), nominal.csv and samples.csv are written to build/sizing/slope/. The run uses at most two ngspice processes, each on one thread.
+
