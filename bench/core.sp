@@ -10,7 +10,7 @@ xcascode out pc finger_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd
 vout out 0 dc 0.5
 
 * the core has no start-up, so the operating point is steered onto the running state
-.nodeset v(vb)=0.73 v(nb)=0.32 v(ns)=0.52 v(pb)={vdd-1.13} v(pc)={vdd-1.27} v(pg)={vdd-0.9}
+.nodeset v(vb)=0.8 v(nb)=0.35 v(ns)=0.5 v(pb)={vdd-1.23} v(pc)={vdd-1.43} v(pg)={vdd-0.9}
 
 .control
 set wr_vecnames

@@ -27,23 +27,22 @@ csource xdut.pg vdd 1e-18
 set wr_vecnames
 set wr_singlescale
 op
-print v(xdut.vb) v(xdut.pb) v(xdut.pg) v(xdut.ns) -i(vs0)
-ac dec 10 0.01 10meg
-let zvb = mag(v(xdut.vb))
-wrdata loop_vb_closed.txt zvb
+ac dec 20 0.01 10meg
+let z = mag(v(xdut.vb))
+wrdata loop_vb_closed.txt z
 alter cbias c=1
-ac dec 10 0.01 10meg
-let zvb = mag(v(xdut.vb))
-wrdata loop_vb_open.txt zvb
+ac dec 20 0.01 10meg
+let z = mag(v(xdut.vb))
+wrdata loop_vb_open.txt z
 alter cbias c=1e-18
 alter @ivb[acmag]=0
 alter @ins[acmag]=1
-ac dec 10 0.01 10meg
-let zns = mag(v(xdut.ns))
-wrdata loop_ns_closed.txt zns
+ac dec 20 0.01 10meg
+let z = mag(v(xdut.ns))
+wrdata loop_ns_closed.txt z
 alter csource c=1
-ac dec 10 0.01 10meg
-let zns = mag(v(xdut.ns))
-wrdata loop_ns_open.txt zns
+ac dec 20 0.01 10meg
+let z = mag(v(xdut.ns))
+wrdata loop_ns_open.txt z
 .endc
 .end

@@ -144,6 +144,61 @@ def settle_us(time, currents, event, reference=600e-6, hold=1.2e-3, band=0.05):
     return settled
 
 
+def peak_ratio(time, currents, event, reference=600e-6):
+    # largest sink current after the event against the same sink's value at event + reference
+    time = np.asarray(time, dtype=float)
+    if time[-1] < event + reference:
+        raise MeasureError(f"record ends before {(event + reference) * 1e6:.1f} us")
+    late = time >= event
+    ratios = []
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        final = float(np.interp(event + reference, time, current))
+        if final <= 0:
+            raise MeasureError("sink current at the reference time is not positive")
+        ratios.append(float(np.max(current[late])) / final)
+    return max(ratios)
+
+
+def releases(time, kick, supply_v, event):
+    # kick is the active-low enable of the start-up block; a release is each rising crossing of mid-supply
+    time = np.asarray(time, dtype=float)
+    kick = np.asarray(kick, dtype=float)
+    late = time >= event
+    high = kick[late] > supply_v / 2
+    times = time[late]
+    return [float(times[index]) for index in range(1, len(high)) if high[index] and not high[index - 1]]
+
+
+def release_pct(time, replica, at, event, reference=600e-6):
+    final = float(np.interp(event + reference, time, replica))
+    if final <= 0:
+        raise MeasureError("loop replica current at the reference time is not positive")
+    return float(np.interp(at, time, replica)) / final * 100.0
+
+
+def return_ratio(closed, opened):
+    # the loop raises the node impedance from opened to closed = opened / (1 - T)
+    if not (closed > 0 and opened > 0):
+        raise MeasureError("node impedance is not positive")
+    return 1.0 - opened / closed
+
+
+def pole_tau_us(frequency, magnitude):
+    # time constant of the first pole of a low-pass magnitude, from its 3 dB point
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("no 3 dB point inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    share = (magnitude[lower] - level) / (magnitude[lower] - magnitude[upper])
+    corner = math.exp(math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower])))
+    return 1e6 / (2 * math.pi * corner)
+
+
 def best_code(readings):
     worst = [max(error_pct(value) for value in row) for row in readings]
     code = int(np.argmin(worst))
@@ -188,9 +243,15 @@ def bench_trim(folder, step, first):
         print(f"err_pct = {error_pct(current):.4f}")
 
 
-def bench_startup(folder, event, startup_current):
-    table = read_table(os.path.join(folder, "startup.txt"), SINKS + ("istartup",))
-    print(f"settle_us = {settle_us(table['time'], [table[name] for name in SINKS], event):.2f}")
+def bench_startup(folder, event, startup_current, supply_v):
+    table = read_table(os.path.join(folder, "startup.txt"), SINKS + ("istartup", "ireplica", "kickb"))
+    currents = [table[name] for name in SINKS]
+    print(f"settle_us = {settle_us(table['time'], currents, event):.2f}")
+    print(f"peak_ratio = {peak_ratio(table['time'], currents, event):.3f}")
+    times = releases(table["time"], table["kickb"], supply_v, event)
+    print(f"kicks = {len(times)}")
+    for at in times:
+        print(f"release_pct = {release_pct(table['time'], table['ireplica'], at, event):.1f}")
     if startup_current:
         print(f"startup_na = {window_mean(table['time'], table['istartup'], 200e-6) * 1e9:.4f}")
 
@@ -208,6 +269,14 @@ def bench_noise(folder):
     if current < 1e-9:
         raise MeasureError(f"operating point has {current * 1e9:.3g} nA in the sink, so the loops are off")
     print(f"noise_pct = {noise / current * 100:.5f}")
+
+
+def bench_loop(folder):
+    for node, label in (("vb", ""), ("ns", "source_")):
+        closed = read_table(os.path.join(folder, f"loop_{node}_closed.txt"), ("frequency", "z"))
+        opened = read_table(os.path.join(folder, f"loop_{node}_open.txt"), ("frequency", "z"))
+        print(f"{label}return_ratio = {return_ratio(closed['z'][0], opened['z'][0]):.4f}")
+        print(f"{label}tau_us = {pole_tau_us(closed['frequency'], closed['z']):.2f}")
 
 
 def bench_core(folder):
@@ -231,11 +300,13 @@ def main(argv):
     elif bench == "trim":
         bench_trim(folder, float(argv[2]), float(argv[3]))
     elif bench == "startup":
-        bench_startup(folder, float(argv[2]), "--current" in argv[3:])
+        bench_startup(folder, float(argv[2]), "--current" in argv[3:], float(os.environ["SIGNOFF_VDD"]))
     elif bench == "supply":
         bench_supply(folder)
     elif bench == "noise":
         bench_noise(folder)
+    elif bench == "loop":
+        bench_loop(folder)
     elif bench == "core":
         bench_core(folder)
     else:

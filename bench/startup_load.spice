@@ -13,3 +13,7 @@ vs0 isink0 0 dc 0.4
 vs1 isink1 0 dc 0.4
 vs2 isink2 0 dc {vdd-0.4}
 vs3 isink3 0 dc {vdd-0.4}
+
+* loop replica: one pfet finger on pb into a quiet source, which adds about 3 % to the gate load of pb
+xreplica replica xdut.pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vreplica replica 0 dc 0.6

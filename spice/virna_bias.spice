@@ -3,7 +3,7 @@
 .subckt virna_bias vdd vss vb pb pc nb
 
 * pfet mirror, three branches
-* w=2 l=4x20: strong inversion at about 48 nA, 160 um2 each; shorter pfets made the pb pole
+* w=2 l=4x20: strong inversion at about 50 nA, 160 um2 each; shorter pfets made the pb pole
 * faster but led the slope budget (about 170 ppm/C for mp2 at l=2x20)
 xmp1a nb_c pb mp1_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1b mp1_1 pb mp1_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,7 +44,7 @@ xmqp14 mq_13 pc mq_14 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmqp15 mq_14 pc mq_15 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp16 mq_15 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m1: diode, K1 = 2 units of w=10 l=20, weak inversion at 48 nA; 400 um2, because the
+* m1: diode, K1 = 2 units of w=10 l=20, weak inversion at 50 nA; 400 um2, because the
 * m1/m2 offset reaches the slope of the output through the loop
 xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -67,26 +67,26 @@ xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 
 * higher threshold leaves it about 0.2 V of V_DS at ss_cold, where an lvt cascode had 88 mV
 xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* m3: triode MOS resistor, K3 = 3 K4 (w=1 l=4x13.33), which puts m4 0.3 V into strong inversion
-* and holds the loop's return ratio near 0.65; with K3 = 2 K4 the crossing was so flat that the
+* m3: triode MOS resistor, K3 = 3.2 K4 (w=1 l=4x14), which puts m4 0.3 V into strong inversion
+* and holds the loop's return ratio under 0.65; with K3 = 2 K4 the crossing was so flat that the
 * loop took 300 us to settle
 
-xm3a r vb m3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3b m3_1 vb m3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3c m3_2 vb m3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3d m3_3 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.33 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a r vb m3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b m3_1 vb m3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3c m3_2 vb m3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3d m3_3 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m4: diode that sets vb, nfet_01v8 (w=1 l=10x16), the upper half of the threshold step against m5;
-* I_B is about 48 nA, so that the loop settles with a time constant near 75 us
-xm4a vb vb m4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4b m4_1 vb m4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4c m4_2 vb m4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4d m4_3 vb m4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4e m4_4 vb m4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4f m4_5 vb m4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4g m4_6 vb m4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4h m4_7 vb m4_8 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4i m4_8 vb m4_9 vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4j m4_9 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m4: diode that sets vb, nfet_01v8 (w=1 l=10x18), the upper half of the threshold step against m5;
+* I_B is about 50 nA, so that the loop settles with a time constant near 70 us
+xm4a vb vb m4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4b m4_1 vb m4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4c m4_2 vb m4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4d m4_3 vb m4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4e m4_4 vb m4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4f m4_5 vb m4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4g m4_6 vb m4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4h m4_7 vb m4_8 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4i m4_8 vb m4_9 vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4j m4_9 vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends virna_bias

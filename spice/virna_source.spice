@@ -2,7 +2,7 @@
 
 .subckt virna_source vdd vss vb pc pg ns
 
-* pfet mirror, 1:1, 13 fingers of w=1 l=20 each (2 nA a finger): the DAC units are the same
+* pfet mirror, 1:1, 19 fingers of w=1 l=20 each (about 1.4 nA a finger): the DAC units are the same
 * finger, because a narrower pfet_01v8 has a threshold about 90 mV lower and would not track
 xmp5_1 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp5_2 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,6 +17,12 @@ xmp5_10 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xmp5_11 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp5_12 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp5_13 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_14 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_15 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_16 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_17 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_18 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5_19 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp6_1 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp6_2 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp6_3 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,6 +36,12 @@ xmp6_10 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xmp6_11 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp6_12 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp6_13 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_14 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_15 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_16 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_17 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_18 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp6_19 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascodes w=12 for 100 mV of V_DS margin under them at ss_cold
 xmp5k pg pc pg_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp6k ns pc ns_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -40,17 +52,17 @@ xmc5b pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xmc5c pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5d pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=3x15.8 sets I_OUT near 20 nA and
-* gives m5 the area that its share of the slope budget needs
+* m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=3x15.8 with the 19-finger
+* mirror sets the sinks near 20 nA and gives m5 the area that its share of the slope budget needs
 xm5a m5_d vb m5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5b m5_1 vb m5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5c m5_2 vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m7: nfet_01v8 carrying 2 I, K7 = 2/2.1; its length puts the zero of the slope near 37 C
-xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m7: nfet_01v8 carrying 2 I, K7 = 2/1.8; its length puts the zero of the slope near 38 C
+xm7a vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b vp ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m6: lvt diode, K6 = 96, so 2 K6/K7 = 200 and vp sits near 0.2 V
+* m6: lvt diode, K6 = 96, so 2 K6/K7 = 173
 xm6_1 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_2 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6_3 ns ns vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
