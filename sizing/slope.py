@@ -48,10 +48,12 @@ STEP_LIMIT = math.log(1.5)
 # the full nodeset must land on the state that the short one found
 BASE_TOLERANCE = 1e-4
 
-# the kit's ss bin of nfet_01v8 at w=0.5 l=1 (the trim inverters) has a negative Eta0, which BSIM4 notes at
-# every analysis and simulates as is; a failed dynamic gmin ramp is followed by true gmin and source stepping,
-# which warn on their own if they fail too
-NOTES = (re.compile(r"Warning: Eta0 = \S+ is negative\."), re.compile(r"Warning: Dynamic gmin stepping failed"))
+NOTES = (
+    # the kit's ss bin of nfet_01v8 at w=0.5 l=1 (the trim inverters) has a negative Eta0, which BSIM4 notes and uses
+    re.compile(r"Warning: Eta0 = \S+ is negative\."),
+    # true gmin and source stepping follow a failed dynamic gmin ramp, and they warn on their own if they fail too
+    re.compile(r"Warning: Dynamic gmin stepping failed"),
+)
 
 NODEV = re.compile(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)")
 

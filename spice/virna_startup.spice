@@ -3,10 +3,13 @@
 .subckt virna_startup vdd vss pb pc pg nb ns vb
 
 * bias loop flag: high while the bias loop runs
-* pull-up: a pb replica (w=1 l=3x20, under 1 nA), off when the loop is dead and pb sits at vdd
+* pull-up: a pb replica (w=1 l=6x20, about 0.3 nA), off when the loop is dead and pb sits at vdd
 xbias_upa bias_up pb bias_up_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_upb bias_up_1 pb bias_up_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_upc bias_up_2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_upc bias_up_2 pb bias_up_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_upd bias_up_3 pb bias_up_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_upe bias_up_4 pb bias_up_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_upf bias_up_5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down gated by pb against vb: a dead loop gives V_GS = vdd and hundreds of nA, a running one
 * pb - vb of 0.4 V at most (ff_hot), where the l=60 stack leaks under 0.1 nA; it needs no current
 * from either loop, so it also finds a loop that died with the flag high
@@ -15,11 +18,14 @@ xbias_deadb bias_dead_1 pb bias_dead_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad
 xbias_deadc bias_dead_2 pb vb vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * source loop flag: high while the source loop runs
-* pull-up: a pg replica of two DAC units in series (about 1 nA), off while pg sits at vdd
+* pull-up: a pg replica of three mirror fingers in series (about 0.3 nA), off while pg sits at vdd;
+* two in series drew 1.1 nA at ff_hot once the bias current was doubled
 xsource_upa source_up pg source_up_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource_upb source_up_1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-down from the bias loop (nb), about 0.2 nA: wins only while the pg replica is off
-xsource_dead source_up nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsource_upb source_up_1 pg source_up_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_upc source_up_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down from the bias loop (nb), w=0.5 l=2x20: wins only while the pg replica is off
+xsource_deada source_up nb source_dead_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsource_deadb source_dead_1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * kick while either flag is low; both flags sit at the rails once settled, so no current flows
 xnand_pa kick bias_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

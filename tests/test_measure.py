@@ -36,7 +36,7 @@ def test_missing_table_fails(tmp_path):
 def test_main_fails_without_data(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
     script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
-    for bench in ("function", "tc", "line", "psrr", "supply", "noise"):
+    for bench in ("function", "tc", "line", "psrr", "supply", "noise", "loop", "startup"):
         result = subprocess.run([sys.executable, script, bench], env=env, capture_output=True, text=True)
         assert result.returncode != 0
         assert "=" not in result.stdout
@@ -206,12 +206,83 @@ def test_window_mean_of_a_ringing_current():
         measure.window_mean(time, ringing, 2e-3)
 
 
-def test_startup_bench_prints_both_figures(tmp_path, capsys):
+def test_startup_bench_prints_every_figure(tmp_path, capsys):
     time, current = startup_record(80e-6)
-    write_sinks(str(tmp_path / "startup.txt"), time, [current] * 4 + [np.full_like(time, 0.4e-9)],
-                names=("time", "i0", "i1", "i2", "i3", "istartup"))
-    measure.bench_startup(str(tmp_path), 10e-6, True)
-    assert capsys.readouterr().out.split("\n")[:2] == ["settle_us = 80.00", "startup_na = 0.4000"]
+    replica = np.clip(time / 100e-6, 0, 1) * 50e-9
+    kickb = np.where((time > 20e-6) & (time < 40e-6), 0.0, 1.8)
+    write_sinks(str(tmp_path / "startup.txt"), time, [current] * 4 + [np.full_like(time, 0.4e-9), replica, kickb],
+                names=("time", "i0", "i1", "i2", "i3", "istartup", "ireplica", "kickb"))
+    measure.bench_startup(str(tmp_path), 10e-6, True, 1.8)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["settle_us"]) == pytest.approx(80, abs=0.3)
+    assert float(printed["peak_ratio"]) == pytest.approx(3.0)
+    assert printed["kicks"] == "1"
+    assert float(printed["release_pct"]) == pytest.approx(40.0, abs=0.3)
+    assert float(printed["startup_na"]) == pytest.approx(0.4)
+
+
+def test_peak_ratio_takes_the_worst_sink_in_either_order():
+    time, high = startup_record(50e-6)
+    low = np.where(time < 10e-6, 0.0, 20e-9)
+    assert measure.peak_ratio(time, [high, low], 10e-6) == pytest.approx(3.0)
+    assert measure.peak_ratio(time, [low, high], 10e-6) == pytest.approx(3.0)
+    assert measure.peak_ratio(time, [low], 10e-6) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_ratio(time, [np.zeros_like(time)], 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_ratio(time[:100], [low[:100]], 10e-6)
+
+
+def test_releases_count_rising_edges_after_the_event():
+    time = np.linspace(0, 100e-6, 1001)
+    kickb = np.where(((time > 20e-6) & (time < 30e-6)) | ((time > 50e-6) & (time < 70e-6)), 0.0, 1.6)
+    assert measure.releases(time, kickb, 1.6, 0.0) == pytest.approx([30.1e-6, 70.1e-6], abs=0.2e-6)
+    assert measure.releases(time, kickb, 1.6, 40e-6) == pytest.approx([70.1e-6], abs=0.2e-6)
+    assert measure.releases(time, np.full_like(time, 1.6), 1.6, 0.0) == []
+
+
+def test_release_point_against_the_final_replica():
+    time = np.linspace(0, 1e-3, 1001)
+    replica = 40e-9 * (1 - np.exp(-time / 50e-6))
+    assert measure.release_pct(time, replica, 50e-6, 0.0) == pytest.approx(63.2, abs=0.2)
+    assert measure.release_pct(time, replica, 25e-6, 0.0) == pytest.approx(39.3, abs=0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.release_pct(time, -replica, 50e-6, 0.0)
+
+
+def test_return_ratio_and_its_sign():
+    assert measure.return_ratio(20e6, 7e6) == pytest.approx(0.65)
+    assert measure.return_ratio(7e6, 14e6) == pytest.approx(-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.return_ratio(0.0, 7e6)
+
+
+def test_pole_of_a_single_pole_impedance():
+    frequency = np.logspace(-2, 7, 181)
+    for tau in (20e-6, 70e-6):
+        magnitude = 1e7 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)
+        assert measure.pole_tau_us(frequency, magnitude) == pytest.approx(tau * 1e6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.pole_tau_us(frequency, np.full_like(frequency, 1e7))
+
+
+def test_loop_bench_prints_both_loops(tmp_path, capsys):
+    frequency = np.logspace(-2, 7, 181)
+    for node, tau, closed, opened in (("vb", 70e-6, 2e7, 7e6), ("ns", 0.2e-6, 1.2e6, 1e6)):
+        for state, z0, pole in (("closed", closed, tau), ("open", opened, tau / 10)):
+            write_sinks(str(tmp_path / f"loop_{node}_{state}.txt"), frequency,
+                        [z0 / np.sqrt(1 + (2 * np.pi * frequency * pole) ** 2)], names=("frequency", "z"))
+    measure.bench_loop(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["return_ratio"]) == pytest.approx(0.65)
+    assert float(printed["tau_us"]) == pytest.approx(70, rel=0.01)
+    assert float(printed["source_return_ratio"]) == pytest.approx(1 / 6, abs=1e-4)
+    assert float(printed["source_tau_us"]) == pytest.approx(0.2, abs=0.01)
+
+
+def test_loop_bench_fails_without_its_records(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path))
 
 
 # supply and noise

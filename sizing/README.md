@@ -118,10 +118,13 @@ The netlists of spice/ are copied to build/sizing/slope/spice/ first, and every 
 
 | table | method |
 |---|---|
-| slope budget, each corner | g of every group at 0, 27 and 70 C from +-1 mV delvto steps, each segment position of a stack on its own; slope gain (g(70 C) - g(0 C)) / 70 K in ppm/C per mV, printed beside -g(27 C)/T, which is the slope gain of a g that scales as 1/T; sigma of the slope is sqrt(sum over positions of S_k^2 / P) sigma(V_TH) with the per-segment sigma of the mismatch budget; groups sorted by contribution, with their share of the variance |
-| totals | root sum of squares at each corner and the largest three groups, with the design target of 120 ppm/C at tt printed beside it (not a pass or fail) |
-| nominal slope | least-squares slope of ln I over 0 to 70 C in 5 C steps, the temperature where the slope of a quadratic fit of ln I crosses zero (design target near 35 C), and the box TC of the tc bench |
-| mismatch samples | 40 seeds at tt (`.param MC_MM_SWITCH=1`, `.option seed=N`, N = 1 to 40, `.dc temp 0 70 5`); slope of each sample, its first-order prediction from the core's delvto draws times the slope gains, and the box TC; the sample sigma of the slope is printed with its uncertainty sigma / sqrt(2 (N - 1)) beside the budget, and the worst box TC with its seed |
+| gain g | d ln I / d\|V_TH\| of isink0 at 0, 27 and 70 C from delvto steps of +-1 mV, each segment position of a stack stepped on its own |
+| slope gain | (g(70 C) - g(0 C)) / 70 K in ppm/C per mV, printed beside -g(27 C)/T, which is the slope gain of a g that scales as 1/T as in weak inversion |
+| sigma of the slope | sqrt(sum over positions of S_k^2 / P) times the per-segment sigma(V_TH) of the mismatch budget, groups sorted largest first with their share of the variance |
+| totals | root sum of squares at each corner with the largest three groups, beside the design target of 120 ppm/C at tt, which is printed and not checked |
+| nominal slope | least-squares slope of ln I over 0 to 70 C in 5 C steps, the temperature where the slope of a quadratic fit of ln I crosses zero (target near 35 C), and the box TC of the tc bench |
+| mismatch samples | 40 seeds at tt (`.param MC_MM_SWITCH=1`, `.option seed=N` with N = 1 to 40, `.dc temp 0 70 5`), each with its slope, its first-order prediction (the core's delvto draws times the slope gains) and its box TC |
+| sample sigma | standard deviation of the sample slopes with its uncertainty sigma / sqrt(2 (N - 1)), beside the budget, and the worst box TC with its seed |
 
 The samples draw mismatch in every device of the circuit, the mirror and the sinks included, while the budget counts the core only. The sigma of the difference between each sample's slope and its first-order prediction shows how much the rest and the second-order terms add.
 
