@@ -20,13 +20,14 @@ CROSSING_BENCHES := function tc line startup psrr
 RAMPS := tt_ramp_10ms ss_cold_ramp_10ms tt_ramp_1ms ss_cold_ramp_1ms
 CROSSING_RUNS := $(addsuffix .startup_ramp,$(RAMPS)) $(foreach crossing,$(CROSSINGS),$(addprefix $(crossing).,$(CROSSING_BENCHES)))
 
-# The runs take a copy of the project made at the start, so that an edit during the quarter hour
+# The runs take a copy of the project made at the start, so that an edit during the half hour
 # of simulation cannot mix two circuits in one table.
 crossings:
 	@rm -rf build/crossings
 	@mkdir -p build/crossings/tree
 	@git ls-files -z -co --exclude-standard | tar --null --ignore-failed-read -T - -cf - | tar -xf - -C build/crossings/tree
 	@{ git rev-parse --short HEAD; git status --short -- spice bench signoff crossings; } > build/crossings/source.txt
+	@$(MAKE) --no-print-directory -C build/crossings/tree layout > build/crossings/layout.log
 	@$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS:%=build/crossings/logs/%.log)
 	@cd build/crossings/tree && $(PYTHON) crossings/table.py .. $(CROSSING_RUNS) --config $(CROSSINGS_CONFIG) --out ../table.md
 

@@ -20,7 +20,7 @@ let i2 = -i(vs2)
 let i3 = -i(vs3)
 let istartup = i(vstartup)
 let ireplica = i(vreplica)
-let kickb = v(xdut.xstartup.kickb)
+let kickb = v(xdut.xstartup.bias_kickb)
 wrdata startup.txt i0 i1 i2 i3 istartup ireplica kickb
 .endc
 .end
