@@ -5,9 +5,10 @@ VIRNA start-up testbench, both loops forced off
 
 vsup sup 0 dc {vdd}
 
-* both loops held in their zero states, with both start-up flags left high
+* both loops held in their zero states, with both start-up flags left high; vp is named as in the
+* extraction of virna_core, which flattens xsource.vp to xsource_vp
 .ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
-+ v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource.vp)=0
++ v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource_vp)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
 .options method=gear
 

@@ -5,8 +5,9 @@ VIRNA start-up testbench, source loop forced off
 
 vsup sup 0 dc {vdd}
 
-* source loop held in its zero state while the bias loop runs, with both start-up flags left high
-.ic v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource.vp)=0
+* source loop held in its zero state while the bias loop runs, with both start-up flags left high;
+* vp is named as in the extraction of virna_core, which flattens xsource.vp to xsource_vp
+.ic v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource_vp)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
 .options method=gear
 

@@ -20,6 +20,8 @@ let i1 = -i(vs1)
 let i2 = -i(vs2)
 let i3 = -i(vs3)
 let istartup = i(vstartup)
-wrdata startup.txt i0 i1 i2 i3 istartup
+let ireplica = i(vreplica)
+let kickb = v(xdut.xstartup.bias_kickb)
+wrdata startup.txt i0 i1 i2 i3 istartup ireplica kickb
 .endc
 .end

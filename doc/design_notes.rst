@@ -118,3 +118,65 @@ vb plus one threshold, so each kick is released early and the loop falls back. T
 firing that the plan warns about. It recovers, but slowly, and it is one reason why the start-up rows
 are still missed. A release tied to the level of the loop current, not only to its presence, is the
 fix still to be made.
+
+Bias loop too slow for the start-up row
+---------------------------------------
+
+The first cut settled from every start-up case in 300 to 860 us. An AC current into vb, with the loop
+closed and with pb held by a large capacitor (bench loop, plain ngspice at tt), gave a return ratio of
+0.71 and a closed-loop time constant of 126 us, against 12.6 us for the node alone. A second pole at pb
+(about 10 us, from the three mirror pfets) lies inside the loop, so the slow root is set by both poles
+and the return ratio together. Three changes were measured, each with the same bench:
+
+1. Cascode gates of M2 and M5 moved from vb to a node vc of their own, fed by a pfet from pc into an
+   nfet diode. The vb pole fell to 1.9 us, but the closed loop only went from 75 to 71 us, because pb
+   dominates, and vc added 18 nA and recovered from a kick only after 150 to 300 us. Not kept.
+2. I_B doubled from 21 to 48 nA by halving the lengths of M3, M4 and the mirror pfets: 40 us. The
+   mirror pfets at w=2 l=2x20 then led the slope budget (below), so they went back to l=4x20: 71 us.
+3. K3 = 3.2 K4 with M4 at l=10x18: return ratio 0.634 to 0.643 over the three corners and 67 to 84 us.
+   Kept, with M5 (l=3x15.8), M7 (l=1.8) and a 19-finger source mirror to re-centre the current and
+   the zero of the slope. The supply current at tt rose to about 360 nA with the sinks, under the
+   specification's 400 nA and over the 330 nA design target.
+
+Slow ng behind a settled core
+-----------------------------
+
+With the faster core, a ramp start-up at tt settled the core within 40 us while the sinks stayed at
+zero until 80 us and came within 5 % only at 200 us. The ng line carries the 3.2 pF MIM and 2200 um2
+of strong-inversion gate (about 16 pF), charged by the 30 nA of the DAC, and its diode settles it with a
+time constant near 34 us. The diode and sink stacks are now l=5x20 instead of l=10x20, which cuts the
+gate area and raises the diode's g_m, at about 0.5 % sigma between sinks instead of 0.25 %.
+
+Start-up kick released too late
+-------------------------------
+
+The first cut released the kick into nb, vb and ns when both flags rose. The flags charge on fractions
+of a nanoampere, so the kick stayed on for 20 to 40 us after the loops had started, drove vb to 1.05 V
+against 0.83 V and left the bias loop to relax from there with its 70 us time constant. Four designs
+were run (transients of the whole circuit in plain ngspice, the startup bench's load):
+
+1. Kick strength alone (vb kick l=12x20, nb kick l=2x20): 378 to 438 us at tt.
+2. A taper into vb: the kick current less a replica of I_B from nb, through a diode into vb. With
+   the kick current set by the supply, the release moved with it: 426 to 738 us over the corners.
+3. A replica of the M2 and M3 branch from nb and vb, whose excess current over a replica of I_B was
+   mirrored four times onto pb. It was gated by the same slow flags, so the overshoot stayed: 347 to
+   437 us at tt.
+4. Split kicks. The bias kick (nb and vb) runs only on the bias flag, which now has a strong pb
+   replica as pull-up, so it falls within microseconds of pb falling. The source loop gets no ns kick.
+   A pull-down on pg starts it, enabled only while the bias flag is high and the source flag low,
+   because a source kick with the bias loop still dead drove the sinks to 30 times their current. At
+   tt: 89 us from the ramp, 74 us from the source loop's zero state, 107 us from both and 134 us from
+   the bias loop's zero state. Kept. The figures at the other corners are in the README.
+
+Slope of the output under mismatch
+----------------------------------
+
+The 40 samples of tc_mismatch read up to 1091 ppm/C on the first cut. ``python3 -m sizing.slope``
+(threshold steps of the whole circuit at 0 and 70 C) put the first-order sigma of the slope at 337
+ppm/C, led by M1 (207), MP2 (174) and M2 (105). The M1 and M2 unit went from w=5 l=10 to w=10 l=20
+(400 and 1600 um2), and M5 from 9 to 47 um2. Halving the mirror pfets for speed raised MP2 to 173
+ppm/C, so they keep l=4x20. The budget at tt is now about 130 to 143 ppm/C (MP2 82, M1 69, MP4 44, M7
+42), over the 120 ppm/C target. The 40 samples of the schematic read a worst of 503 ppm/C (2 of 160
+sink readings over 500), and those of the extracted core 459 ppm/C, which meets the row. MP2 is a pfet
+ratio error, which moves the slope by about 160 ppm/C per mV: a ratio error sets an offset of V_DS3 in
+units of eta V_T, and the loop's multiplication of it falls with temperature.
