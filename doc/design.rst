@@ -12,21 +12,22 @@ current by (7 + k)/15 for trim code k, and four cascoded nfet sinks copy the sum
 Operation
 ---------
 
-The voltages and currents in this section are from the schematic: operating points of
-``python3 -m sizing.circuit`` at tt, AC and transient runs of the core in plain ngspice, and
-``signoff run signoff/virna.toml`` for the row figures.
+The voltages and currents in this section are from the schematic (operating points of
+``python3 -m sizing.circuit`` at tt, AC and transient runs in plain ngspice) and from the extracted
+core (``signoff run signoff/virna.toml`` for the row figures).
 
 Bias loop (virna_bias)
-  M1 and M2 run near weak inversion with K2/K1 = 4, so the triode resistor M3 sees V_DS3 = eta V_T
-  ln 4, about 40 mV. M3 (gate vb, K3 = 1/80) and the diode M4 (K4 = 1/200) carry the same current I_B,
-  which fixes vb about 0.2 V above the threshold of M4 (equation (4)). A three-branch pfet mirror (gate
-  pb) feeds M1, M2 and M4. K3 = 2.5 K4 makes the two currents cross steeply enough for the loop to
-  settle with a time constant near 100 us, and it lowers the loop's gain on mismatch.
+  M1 and M2 run in weak inversion with K2/K1 = 4 in one unit (w=10 l=20), so the triode resistor M3
+  sees V_DS3 = eta V_T ln 4, about 45 mV. M3 (gate vb, K3 = 1/56) and the diode M4 (K4 = 1/180) carry
+  the same current I_B, about 50 nA, which fixes vb about 0.3 V above the threshold of M4 (equation
+  (4)). A three-branch pfet mirror (gate pb) feeds M1, M2 and M4. K3 = 3.2 K4 holds the DC return
+  ratio of the loop at 0.62 to 0.64 (bench loop: an AC current into vb with the loop closed and with pb
+  held), and the loop settles with a time constant of 68 to 86 us, set mostly by the pole at pb.
 
 Source loop (virna_source)
   M5 (gate vb) sits on vp, which the diode M6 and the device M7 set to V_GS7 - V_GS6 (equation (6)) while
-  they carry I_OUT and 2 I_OUT. A 1:1 pfet mirror of 13 unit fingers (gate pg) returns the M5 current to
-  M6. I_OUT is about 26 nA at tt, 2 nA in each finger.
+  they carry I_OUT and 2 I_OUT. A 1:1 pfet mirror of 19 unit fingers (gate pg) returns the M5 current to
+  M6, about 1.4 nA in each finger.
 
 Cascodes
   The drains of M2 and M5 would follow the supply through the pfet diodes, and the bias loop multiplies
@@ -40,8 +41,9 @@ Trim DAC and sinks (virna_mirror)
   Seven units always feed ng, and the groups of 1, 2, 4 and 8 units are steered by pfet pairs to ng or
   to vss, driven by CMOS inverters from trim0 to trim3. Steering keeps every unit running, so a code
   change does not disturb pg through the units' gate charge. The sum, 30 nA at k = 8, feeds a
-  cascoded nfet diode of three stacks (gate ng), and each sink has two such stacks, so a sink carries
-  two thirds of the DAC current. The sink cascodes
+  cascoded nfet diode of three stacks of w=1 l=5x20 (gate ng), and each sink has two such stacks, so a
+  sink carries two thirds of the DAC current. The stack length sets how fast ng settles after start-up
+  (about 34 us at l=10x20, and a third of that now). The sink cascodes
   (gate ncas) run in weak inversion and leave the main stacks about 0.2 V of V_DS, so a sink holds its
   current from 0.4 V up.
 
@@ -51,14 +53,18 @@ Filter (virna_filter)
   the bias loop, where they slow neither loop's start-up.
 
 Start-up (virna_startup)
-  Each loop has a flag node. The bias flag is pulled up by a small pb replica and pulled down by a long
-  nfet whose gate is pb and whose source is vb: in the zero state (pb at vdd, vb at 0) that nfet
-  conducts hundreds of nA without any loop current, and in the running state pb - vb stays below its
-  threshold. The source flag is pulled up by a pg replica and pulled down by a small copy of the M1
-  current, so it falls when the source loop is off while the bias loop runs. While either flag is low,
-  a NAND gate and an inverter turn on long pfets that inject about 0.1 uA into the diodes nb, vb and
-  ns. Once both flags sit at vdd, no current flows in the gate, and the block draws 0.3 to 0.6 nA
-  (row startup_current).
+  Each loop has a flag node and a kick of its own. The bias flag is pulled up by a pb replica and
+  pulled down by a long nfet whose gate is pb and whose source is vb: in the zero state (pb at vdd, vb
+  at 0) that nfet conducts hundreds of nA without any loop current, and in the running state pb - vb
+  stays below its threshold. While the bias flag is low, long pfets inject into the diodes nb and vb.
+  The pull-up is strong, so the flag rises within microseconds of pb falling and the kick stops before
+  the loop overshoots. The source flag is pulled up by a pg replica and pulled down by a small copy of
+  the M1 current, so it falls when the source loop is off while the bias loop runs, and only then an
+  nfet stack pulls pg down. Starting the source loop from pg keeps the sinks from running away while
+  the bias loop is still dead. Once both flags sit at the rails, the block draws 0.25 to 0.53 nA (row
+  startup_current). The startup bench prints the peak sink current over the final one, the number of
+  kicks and the bias loop's current at each release as a share of its final value, read through a
+  pfet replica on pb.
 
 Changes from the 0.35 um original
 ---------------------------------
@@ -91,8 +97,8 @@ Changes from the 0.35 um original
      - A 4-bit DAC of unit fingers and four cascoded sinks
    * - Start-up
      - Not described
-     - A flag for each loop, a dead detector that needs no loop current, and kick currents into the
-       diodes nb, vb and ns
+     - A flag for each loop, a dead detector that needs no loop current, a kick into the diodes nb and
+       vb, and a pull-down on pg for the source loop
 
 Condition (9) in its 0 K form uses a = V_TH(T0) - T0 dV_TH/dT of each device as used. The sizing script
 (``python3 -m sizing``) fits V_TH(T) = a + b T from sweeps of every device at its width, length and
@@ -101,3 +107,19 @@ source-bulk voltage, extracts eta(T) and the mobility exponent m, and prints Del
 inversion and M5 and M7 are close to it, so the final lengths of M5 and M7 were set on ``dc temp``
 sweeps of the core at tt, ss and ff. ``python3 -m sizing.circuit`` prints the inversion indicator of
 M1, M2, M5, M6 and M7, the V_DS margin of every device at ss_cold, and the mismatch budget.
+
+Layout of the core
+------------------
+
+virna_bias and virna_source are drawn as one cell, virna_core, by ``layout/virna_core.py`` (gdstk), which
+``make layout`` runs into build/gds/virna_core.gds. Each device group is one row of a table (flavour,
+finger width, segment length, segments, count, nets), and the script places the groups in rows with one
+metal-2 track a net along each row and metal-1 straps between them. The M1/M2 units, the three bias
+mirror branches, the source mirror fingers and M3 to M7 sit in mirrored arrays with dummies at both
+ends. One n-well holds the pfets with their taps on vdd, and a p-tap guard ring on vss surrounds the
+cell. ``signoff run signoff/virna_core.toml`` checks the KLayout deck and Magic's rules, matches the
+layout against the schematic and runs the core alone on its extraction (row core_tc). signoff/virna.toml
+lists virna_core with that layout, so every row of the specification runs on the extracted core. The
+cell is 26455 um2, and doc/virna_core_layout.png shows it.
+
+.. image:: virna_core_layout.png

@@ -180,3 +180,32 @@ ppm/C, so they keep l=4x20. The budget at tt is now about 130 to 143 ppm/C (MP2 
 sink readings over 500), and those of the extracted core 459 ppm/C, which meets the row. MP2 is a pfet
 ratio error, which moves the slope by about 160 ppm/C per mV: a ratio error sets an offset of V_DS3 in
 units of eta V_T, and the loop's multiplication of it falls with temperature.
+
+Bias flag at ss_cold
+--------------------
+
+With the split kicks, start-up still misses at ss_cold. The dead detector pulls the bias flag down only
+to vb, because its source is vb. The kick raises vb to about 0.65 V, which at 1.6 V is close to the
+threshold of the flag inverter, so the kick turns itself off and on (15 releases from the forced zero
+state of both loops) and the bias loop starts from its own slow growth after about 80 us. A weaker
+pull-down in the flag inverter (w=0.42 l=4) moved the threshold up but gave 117 us at tt and 211 us at
+ff_hot from the ramp, against 89 and 181 us, and 356 us at ss_cold. Not kept. A detector whose output
+reaches vss was tried next: the pb-against-vb nfet fed a pfet mirror and an nfet that pulled the flag to
+vss. It gave 134, 330 and 194 us from the ramp at tt, ss_cold and ff_hot, and 213 to 247 us from the
+bias loop's zero state (plain ngspice, schematic), so it was not kept either. At tt the flag's low
+level near the inverter threshold acts as a taper that holds vb close to its final value, which is why
+the full-swing detector started later there. The start-up rows at ss_cold and the dip stay listed.
+
+Crossings
+---------
+
+``make crossings`` ran on commit 3c40cbe with the extracted core (17 minutes, two simulations at a
+time) and its table is in build/crossings/table.md. Function, tc and psrr meet their rows at every
+crossing (tc 239 to 354 ppm/C, psrr 37 to 51 dB). The startup row misses at seven of the nine crossings,
+with 208 to 363 us where it recovers, and line sensitivity reads 2.15 %/V at sf, 1.6 V, 0 C. Both are
+listed. The four supply ramps ran on the next commit (``signoff sim crossings/virna_crossings.toml
+startup_ramp``): after a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and ss_cold, and
+after a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end. The specification sets
+no row on slow ramps. An earlier run on the resized schematic found the core at zero current in the
+operating point of the tc, line and psrr benches at fs, 1.6 V, 0 C; with the split start-up and the
+extracted core those benches start there.

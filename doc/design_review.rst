@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it. They worked concrete
 cases by hand, with the reference papers and the PDK model cards, and ran no simulation. A second
-reading of the plan added two start-up cases (S1 and S2). Each case below was shown with a failing
+reading of the plan added two start-up cases (S1 and S2), and the measured first cut a second round
+(V1 to V9). Each case below was shown with a failing
 example, and the plan was changed as stated. No requirement was eased.
 
 .. list-table::
@@ -103,3 +104,81 @@ example, and the plan was changed as stated. No requirement was eased.
        held to the 200 us of the startup row, and a run that does not recover reads as its whole length.
      - rows startup_zero_bias, startup_zero_source, startup_zero_both, startup_dip (pending while the
        late relaxation fails the 0.5 % rule)
+
+Second round: the first cut measured
+------------------------------------
+
+The first cut was run at crossings and with 300 mismatch samples (V1 to V4), and the revision of the
+plan was read by one more reviewer who worked each case by hand (V5 to V9). The plan was changed as
+stated, and no requirement was eased. The figures in the last two columns are from
+``signoff run signoff/virna.toml`` with the extracted core unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 32 24
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Run that covers it
+   * - V1
+     - serious
+     - The bias loop relaxed with a time constant near 120 us (return ratio 0.88), so every start-up
+       case took 300 to 860 us.
+     - I_B doubled to about 50 nA and K3 = 3.2 K4: return ratio 0.62 to 0.64, time constant 67 to 84 us,
+       limited by the pole at pb (68 to 86 us on the extracted core). Split kicks (design notes). Still open at ss_cold and for the dip, and
+       listed.
+     - bench loop and row loop_return_ratio; rows startup, startup_zero_bias, startup_zero_source,
+       startup_zero_both, startup_dip
+   * - V2
+     - serious
+     - Under mismatch the slope of the output spread to 1091 ppm/C, 12 of the first 40 samples over
+       500 ppm/C.
+     - M1/M2 unit w=10 l=20, M5 47 um2, mirror pfets kept at l=4x20, nominal slope centred near 38 C.
+       The budget reads about 130 to 143 ppm/C against the 120 ppm/C target; every sample meets the row.
+     - row tc_mismatch; ``python3 -m sizing.slope``
+   * - V3
+     - serious
+     - Trapezoidal integration read a ringing sample at ss, 1.6 V, 70 C.
+     - Every transient bench integrates with gear; the crossing is a row (function at 1.6 V and 70 C).
+     - row function_low_supply_hot
+   * - V4
+     - moderate
+     - Line sensitivity had little margin at sf, 1.6 V, 0 C.
+     - Not mended: the resized core reads 2.15 %/V there, and it is listed.
+     - ``make crossings``; pending crossing_sf_line
+   * - V5
+     - serious
+     - A cascode bias vc fed from a loop mirror is 0 V in the zero state and blocks the kick.
+     - Wrong for the built circuit: vc was tried and dropped (no speed gained, 18 nA spent, slow
+       recovery), so the cascodes keep their gates on vb and no node of the core starts at 0 V
+       behind a cascode.
+     - row startup_zero_both
+   * - V6
+     - serious
+     - A flag-released kick overshoots, because the flag node switches on a fraction of a nanoampere.
+     - The bias flag has a strong pull-up and releases within microseconds of pb falling; the source
+       loop is started by a pull-down on pg that acts only while the bias flag is high. The peak
+       ratio is printed: 1.5 at tt and 3.7 at ff_hot, over the design target of 2 there.
+     - bench startup (peak_ratio, release_pct, kicks)
+   * - V7
+     - serious
+     - A release level from a supply-biased device moves three times over the supply range.
+     - Both flags compare loop replicas with detectors that need no supply-biased current: pb against
+       vb for the bias loop, a pg replica against an nb replica for the source loop. At ss_cold the
+       bias flag's low level follows vb, which is the remaining start-up fault.
+     - bench startup at all corners (release_pct)
+   * - V8
+     - moderate
+     - A return ratio of 0.7 with the measured C/g_m gives 48 us, and the plan left no supply current
+       for a faster loop.
+     - Return ratio held to 0.65 by a row; supply current about 359 nA at tt with the sinks, over the
+       330 nA design target and under the specification's 400 nA.
+     - rows loop_return_ratio and supply
+   * - V9
+     - moderate
+     - A gain taken from one corner's arithmetic misplaces the slope budget.
+     - Every gain is a threshold step of the whole circuit at 0 and 70 C at each corner, and the budget
+       is printed beside 40 samples (143 against 159 ppm/C at tt on the schematic).
+     - ``python3 -m sizing.slope``; row tc_mismatch

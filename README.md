@@ -32,53 +32,74 @@ failures met on the way in doc/design_notes.rst.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/virna.toml` on the schematic (transistor
-netlists with junction areas and estimated wire loads, no layout), run on the commit that added this
-table. Each entry is the worst of the four sinks and of both compliance ends.
+Every figure below comes from `signoff run signoff/virna.toml` in the run of `.ci/run` on a clean clone
+at commit dc585ea. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
+start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists with
+junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
+compliance ends.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical: error at mid trim, untrimmed | at most 5 % | 2.4 % | | | met |
-| function_corners: sink current at mid trim | 14 to 28 nA | 19.52 nA | 18.89 nA | 20.48 nA | met |
-| tc: box method, 0 to 70 C | at most 500 ppm/C | 223 | 256 | 177 | met |
-| tc_typical (stretch) | at most 300 ppm/C | 223 | | | met |
-| trim: error at the chosen code | at most 5 % | 2.4 % | 0.25 % | 1.09 % | met |
-| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 4.10 % (worst sample) | | | met |
-| line: 1.6 to 2.0 V | at most 1 %/V | 0.79 | 0.88 | 0.70 | met |
-| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 61.8 | 54.1 | 54.1 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 453 us to 5 %, fails the 0.5 % drift rule | 302 us | 452 us | pending |
-| startup_current: mean of the last 200 us | at most 1 nA | 0.42 | 0.29 | 0.61 | met |
-| supply: total at mid trim, sinks included | at most 400 nA | 237 nA | | | met |
-| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.24 % | 0.25 % | 0.23 % | met |
+| function_typical: error at mid trim, untrimmed | at most 5 % | 1.82 % | | | met |
+| function_corners: sink current at mid trim | 14 to 28 nA | 20.35 nA | 19.65 nA | 21.48 nA | met |
+| function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 20.54 nA | 19.62 nA | 21.44 nA | met |
+| tc: box method, 0 to 70 C | at most 500 ppm/C | 267 | 215 | 311 | met |
+| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 469 (worst sample) | | | met |
+| tc_typical (stretch) | at most 300 ppm/C | 267 | | | met |
+| trim: error at the chosen code | at most 5 % | 1.82 % | 3.19 % | 0.57 % | met |
+| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.93 % (worst sample) | | | met |
+| line: 1.6 to 2.0 V | at most 1 %/V | 0.64 | 0.91 | 0.48 | met |
+| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 45.9 | 41.4 | 49.4 | met |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 89 us | fails the 0.5 % drift rule | 181 us | pending |
+| startup_current: start-up block once settled | at most 1 nA | 0.37 | 0.25 | 0.53 | met |
+| supply: total at mid trim, sinks included | at most 400 nA | 359 nA | | | met |
+| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.154 % | 0.150 % | 0.150 % | met |
+| loop_return_ratio: bias loop at vb | at most 0.65 | 0.634 | 0.643 | 0.619 | met |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 116 us | fails the drift rule | 193 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 71 us | 99 us | 85 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 113 us | fails the drift rule | 182 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 349 us | fails the drift rule | 319 us | pending |
 | model: model against transistors | at most 3 % | | | | not built |
 
-The project's own rows hold the recovery from the zero state of each loop, of both, and from a supply
-dip to 0.8 V to the same 200 us. All four recover at every corner but take 330 to 860 us, so they stand
-on the pending list with the startup row. The start-up figures in the table are the times to come within
-5 % of the value at 1.2 ms; the rows themselves read 1200 us, because the sinks still move by more than
-0.5 % between 600 us and 1.2 ms.
+The drawn core passes `signoff run signoff/virna_core.toml` in the same CI run: DRC (KLayout deck and
+Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own current through one
+finger of its pg mirror, at 267, 211 and 318 ppm/C (extracted layout). The loop bench also prints the
+closed-loop time constant of the bias loop, 68 to 86 us (design target 35 us). The startup bench prints
+the peak sink current over the final current, 1.5 at tt, 1.0 at ss_cold and 3.7 at ff_hot (design target
+2), and the bias loop's current at the last release of the kick, 22 to 35 % of its final value. The flag
+also toggles while the supply ramps, and those early releases read near 0 %.
 
-The whole `signoff run` took 6 minutes 22 seconds on 8 cores, and ends in SIGNOFF OPEN: every item
-that fails stands on the pending list.
+The start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold of its
+inverter at 1.6 V, and the dip is not yet detected at all. Both stand on the pending list with the
+crossing where line sensitivity reads 2.15 %/V (sf, 1.6 V, 0 C); doc/design_notes.rst records the
+attempts.
+
+The whole CI run took 364 s on 8 cores and ends in SIGNOFF OPEN for virna, with every failing item on
+the pending list, and SIGNOFF PASS for virna_core.
 
 ## Use
 
 Two commands do all the work on a machine with the tools below:
 
 - `make` runs every bench once at the typical corner through `signoff sim` and prints the rows they feed.
-- `make test` runs the unit tests (pytest) and then `signoff run` whole on each configuration in
-  signoff/.
+- `make test` runs the unit tests (pytest), draws the core (`make layout`) and then runs `signoff run`
+  whole on each configuration in signoff/.
 
 `make sizing` runs the sizing scripts (device sweeps, then the core's operating points, margins and
-mismatch budget). spice/virna_mirror.spice is typed out by spice/virna_mirror.py.
+mismatch budget), and `python3 -m sizing.slope` prints the slope budget of the output under mismatch at
+the three corners beside 40 samples. `make crossings` runs the function, tc, line, startup and psrr
+benches at the crossings that CI leaves out (about 17 minutes) and writes build/crossings/table.md.
+`make layout-plot` redraws doc/virna_core_layout.png. spice/virna_mirror.spice is typed out by
+spice/virna_mirror.py.
 
 ## Tools
 
-The project needs ngspice, the sky130A PDK under $PDK_ROOT, Python 3 with numpy and pytest
-(requirements.txt) and the sign-off command `signoff`. `signoff` judges every row of the specification
-at the tt, ss_cold and ff_hot corners and with 40 fixed-seed mismatch samples. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
-the pending list (signoff/pending), which `make test` and CI print.
+The project needs ngspice, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with
+numpy, pytest and gdstk (requirements.txt) and the sign-off command `signoff`. `signoff` judges every row
+of the specification at the tt, ss_cold and ff_hot corners and with 40 fixed-seed mismatch samples, and
+for the drawn core also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list
+(signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 384 s on 8 cores.
+beside the shared documents, with an empty HOME, it took 364 s on 8 cores.
