@@ -209,3 +209,16 @@ after a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end. Th
 no row on slow ramps. An earlier run on the resized schematic found the core at zero current in the
 operating point of the tc, line and psrr benches at fs, 1.6 V, 0 C; with the split start-up and the
 extracted core those benches start there.
+
+Operating points after the resize
+---------------------------------
+
+``python3 -m sizing.circuit`` on the final schematic (tt, ss_cold, ff_hot) shows three design rules
+missed. The M2 cascode has 51 mV of V_DS at ss_cold, 10 mV above its V_DSsat, against the 100 mV rule,
+because the doubled I_B raised the V_SG of the mirror pfets and pb sits at 0.33 V there. Line
+sensitivity still meets its row at ss_cold (0.91 %/V), but this is the likely cause of the 2.15 %/V at
+sf, 1.6 V, 0 C. The inversion indicator reads 0.76 to 0.81 for M1, 0.28 to 0.31 for M5 and 0.85 to 0.92
+for M7, against 0.9: the longer M5 and the higher vb put M5 into moderate inversion. The temperature
+coefficient was set on sweeps of the whole circuit and meets its rows, but the first-order form of
+equation (8) does not describe this operating point. The first-order sigma of I_OUT from core mismatch
+is 5.7 %, under the 8 % target, led by MP2 (3.2 %).

@@ -63,8 +63,8 @@ xm2f m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 
 xm2g m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* m2 cascode, gate vb, nfet_01v8 (w=10 l=10): holds V_DS2 while pb follows the supply, and its
-* higher threshold leaves it about 0.2 V of V_DS at ss_cold, where an lvt cascode had 88 mV
+* m2 cascode, gate vb, nfet_01v8 (w=10 l=10): holds V_DS2 while pb follows the supply; with I_B at
+* 50 nA pb sits at 0.33 V at ss_cold, which leaves this cascode only 51 mV of V_DS there
 xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * m3: triode MOS resistor, K3 = 3.2 K4 (w=1 l=4x14), which puts m4 0.3 V into strong inversion

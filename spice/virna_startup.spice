@@ -9,7 +9,7 @@
 xbias_upa bias_up pb bias_up_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_upb bias_up_1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pull-down gated by pb against vb: a dead loop gives V_GS = vdd and hundreds of nA, a running one
-* pb - vb of 0.3 V at most, where the l=60 stack leaks under 0.1 nA; it needs no current from
+* pb - vb near 0 V at ff_hot and below it elsewhere, where the l=60 stack leaks under 0.1 nA; it needs no current from
 * either loop, so it also finds a loop that died with the flag high
 xbias_deada bias_up pb bias_dead_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbias_deadb bias_dead_1 pb bias_dead_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
