@@ -24,7 +24,7 @@ GROUPS = [
     ("m2", "nfet_lvt", 10, 20, 1, 8, ("m2_d", "nb", "r"), "nb_mirror"),
     ("mq", "nfet_lvt", 10, 20, 1, 1, ("pc", "nb", "vss"), "nb_side"),
     ("m1x", "nfet_lvt", 60, 20, 1, 1, ("nb", "vss", "vss"), "nb_side"),
-    ("mc2", "nfet", 10, 10, 1, 1, ("pb", "vb", "m2_d"), "nb_side"),
+    ("mc2", "nfet", 2, 10, 1, 1, ("pb", "vb", "m2_d"), "nb_side"),
     ("m3", "nfet", 1, 14, 4, 1, ("r", "vb", "vss"), "quad"),
     ("m4", "nfet", 1, 18, 10, 1, ("vb", "vb", "vss"), "quad"),
     ("m5", "nfet_lvt", 1, 15.8, 3, 1, ("m5_d", "vb", "vp"), "quad"),

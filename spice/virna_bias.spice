@@ -63,9 +63,10 @@ xm2f m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 
 xm2g m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm2h m2_d nb r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* m2 cascode, gate vb, nfet_01v8 (w=10 l=10): holds V_DS2 while pb follows the supply; with I_B at
-* 50 nA pb sits at 0.33 V at ss_cold, which leaves this cascode only 51 mV of V_DS there
-xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* m2 cascode, gate vb, nfet_01v8 (w=2 l=10): holds V_DS2 while pb follows the supply; pb sits at
+* 0.33 V at ss_cold, and the narrow device takes m2_d down far enough to leave it V_DS there (at
+* w=10 it had 51 mV, and line sensitivity read 2.15 %/V at sf, 1.6 V, 0 C)
+xmc2 pb vb m2_d vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * m3: triode MOS resistor, K3 = 3.2 K4 (w=1 l=4x14), which puts m4 0.3 V into strong inversion
 * and holds the loop's return ratio under 0.65; with K3 = 2 K4 the crossing was so flat that the
