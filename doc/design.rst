@@ -22,7 +22,7 @@ Bias loop (virna_bias)
   the same current I_B, about 50 nA, which fixes vb about 0.3 V above the threshold of M4 (equation
   (4)). A three-branch pfet mirror (gate pb) feeds M1, M2 and M4. K3 = 3.2 K4 holds the DC return
   ratio of the loop at 0.62 to 0.64 (bench loop: an AC current into vb with the loop closed and with pb
-  held), and the loop settles with a time constant of 68 to 86 us, set mostly by the pole at pb.
+  held), and the loop settles with a time constant of 67 to 77 us, set mostly by the pole at pb.
 
 Source loop (virna_source)
   M5 (gate vb) sits on vp, which the diode M6 and the device M7 set to V_GS7 - V_GS6 (equation (6)) while

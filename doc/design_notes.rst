@@ -135,7 +135,7 @@ and the return ratio together. Three changes were measured, each with the same b
    mirror pfets at w=2 l=2x20 then led the slope budget (below), so they went back to l=4x20: 71 us.
 3. K3 = 3.2 K4 with M4 at l=10x18: return ratio 0.634 to 0.643 over the three corners and 67 to 84 us.
    Kept, with M5 (l=3x15.8), M7 (l=1.8) and a 19-finger source mirror to re-centre the current and
-   the zero of the slope. The supply current at tt rose to about 360 nA with the sinks, under the
+   the zero of the slope. The supply current at tt rose to about 350 nA with the sinks, under the
    specification's 400 nA and over the 330 nA design target.
 
 Slow ng behind a settled core
@@ -177,7 +177,8 @@ ppm/C, led by M1 (207), MP2 (174) and M2 (105). The M1 and M2 unit went from w=5
 (400 and 1600 um2), and M5 from 9 to 47 um2. Halving the mirror pfets for speed raised MP2 to 173
 ppm/C, so they keep l=4x20. The budget at tt is now about 130 to 143 ppm/C (MP2 82, M1 69, MP4 44, M7
 42), over the 120 ppm/C target. The 40 samples of the schematic read a worst of 503 ppm/C (2 of 160
-sink readings over 500), and those of the extracted core 459 ppm/C, which meets the row. MP2 is a pfet
+sink readings over 500), and those of the extracted core 424 ppm/C in the last CI run (commit
+12e4186), which meets the row. MP2 is a pfet
 ratio error, which moves the slope by about 160 ppm/C per mV: a ratio error sets an offset of V_DS3 in
 units of eta V_T, and the loop's multiplication of it falls with temperature.
 
@@ -202,8 +203,8 @@ Crossings
 ``make crossings`` ran on commit 3c40cbe with the extracted core (17 minutes, two simulations at a
 time) and its table is in build/crossings/table.md. Function, tc and psrr meet their rows at every
 crossing (tc 239 to 354 ppm/C, psrr 37 to 51 dB). The startup row misses at seven of the nine crossings,
-with 208 to 363 us where it recovers, and line sensitivity reads 2.15 %/V at sf, 1.6 V, 0 C. Both are
-listed. The four supply ramps ran on the next commit (``signoff sim crossings/virna_crossings.toml
+with 208 to 363 us where it recovers, and is listed. Line sensitivity read 2.15 %/V at sf, 1.6 V, 0 C,
+which the narrower M2 cascode below mended (0.82 %/V); the other crossings were not rerun after it. The four supply ramps ran on the next commit (``signoff sim crossings/virna_crossings.toml
 startup_ramp``): after a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and ss_cold, and
 after a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end. The specification sets
 no row on slow ramps. An earlier run on the resized schematic found the core at zero current in the
@@ -213,12 +214,13 @@ extracted core those benches start there.
 Operating points after the resize
 ---------------------------------
 
-``python3 -m sizing.circuit`` on the final schematic (tt, ss_cold, ff_hot) shows three design rules
-missed. The M2 cascode has 51 mV of V_DS at ss_cold, 10 mV above its V_DSsat, against the 100 mV rule,
-because the doubled I_B raised the V_SG of the mirror pfets and pb sits at 0.33 V there. Line
-sensitivity still meets its row at ss_cold (0.91 %/V), but this is the likely cause of the 2.15 %/V at
-sf, 1.6 V, 0 C. The inversion indicator reads 0.76 to 0.81 for M1, 0.28 to 0.31 for M5 and 0.85 to 0.92
-for M7, against 0.9: the longer M5 and the higher vb put M5 into moderate inversion. The temperature
-coefficient was set on sweeps of the whole circuit and meets its rows, but the first-order form of
-equation (8) does not describe this operating point. The first-order sigma of I_OUT from core mismatch
-is 5.7 %, under the 8 % target, led by MP2 (3.2 %).
+``python3 -m sizing.circuit`` on the resized schematic (tt, ss_cold, ff_hot) first showed the M2
+cascode (w=10 l=10) with 51 mV of V_DS at ss_cold, 10 mV above its V_DSsat, because the doubled I_B
+raised the V_SG of the mirror pfets and pb sits at 0.33 V there. Line sensitivity read 2.15 %/V at sf,
+1.6 V, 0 C (``make crossings``). A narrower cascode (w=2 l=10) takes m2_d lower: 115 mV of V_DS and a
+60 mV margin at ss_cold, still under the 100 mV rule, and line sensitivity of 0.82 %/V at that crossing
+and 0.62 %/V at ss_cold (``signoff sim``). The inversion indicator reads 0.76 to 0.81 for M1, 0.84 to
+0.90 for M2, 0.28 to 0.31 for M5 and 0.85 to 0.92 for M7, against 0.9: the longer M5 and the higher vb
+put M5 into moderate inversion. The temperature coefficient was set on sweeps of the whole circuit and
+meets its rows, but the first-order form of equation (8) does not describe this operating point. The
+first-order sigma of I_OUT from core mismatch is 5.8 %, under the 8 % target, led by MP2 (3.2 %).

@@ -126,8 +126,8 @@ stated, and no requirement was eased. The figures in the last two columns are fr
      - serious
      - The bias loop relaxed with a time constant near 120 us (return ratio 0.88), so every start-up
        case took 300 to 860 us.
-     - I_B doubled to about 50 nA and K3 = 3.2 K4: return ratio 0.62 to 0.64, time constant 67 to 84 us,
-       limited by the pole at pb (68 to 86 us on the extracted core). Split kicks (design notes). Still open at ss_cold and for the dip, and
+     - I_B doubled to about 50 nA and K3 = 3.2 K4: return ratio 0.62 to 0.65, time constant 67 to 84 us,
+       limited by the pole at pb (67 to 77 us on the extracted core). Split kicks (design notes). Still open at ss_cold and for the dip, and
        listed.
      - bench loop and row loop_return_ratio; rows startup, startup_zero_bias, startup_zero_source,
        startup_zero_both, startup_dip
@@ -146,8 +146,9 @@ stated, and no requirement was eased. The figures in the last two columns are fr
    * - V4
      - moderate
      - Line sensitivity had little margin at sf, 1.6 V, 0 C.
-     - Not mended: the resized core reads 2.15 %/V there, and it is listed.
-     - ``make crossings``; pending crossing_sf_line
+     - The resized core first read 2.15 %/V there, because the M2 cascode had lost its V_DS at low
+       supply. A narrower M2 cascode gives 0.82 %/V at that crossing.
+     - ``make crossings``; ``signoff sim crossings/virna_crossings.toml line --corner sf_1v6_0c``
    * - V5
      - serious
      - A cascode bias vc fed from a loop mirror is 0 V in the zero state and blocks the kick.
@@ -160,7 +161,7 @@ stated, and no requirement was eased. The figures in the last two columns are fr
      - A flag-released kick overshoots, because the flag node switches on a fraction of a nanoampere.
      - The bias flag has a strong pull-up and releases within microseconds of pb falling; the source
        loop is started by a pull-down on pg that acts only while the bias flag is high. The peak
-       ratio is printed: 1.5 at tt and 3.7 at ff_hot, over the design target of 2 there.
+       ratio is printed: 1.25 at tt and 3.4 at ff_hot, over the design target of 2 there.
      - bench startup (peak_ratio, release_pct, kicks)
    * - V7
      - serious
@@ -173,7 +174,7 @@ stated, and no requirement was eased. The figures in the last two columns are fr
      - moderate
      - A return ratio of 0.7 with the measured C/g_m gives 48 us, and the plan left no supply current
        for a faster loop.
-     - Return ratio held to 0.65 by a row; supply current about 359 nA at tt with the sinks, over the
+     - Return ratio held to 0.65 by a row; supply current 347 nA at tt with the sinks, over the
        330 nA design target and under the specification's 400 nA.
      - rows loop_return_ratio and supply
    * - V9

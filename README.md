@@ -33,48 +33,47 @@ failures met on the way in doc/design_notes.rst.
 ## Results
 
 Every figure below comes from `signoff run signoff/virna.toml` in the run of `.ci/run` on a clean clone
-at commit dc585ea. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
+at commit 12e4186. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
 start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists with
 junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
 compliance ends.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical: error at mid trim, untrimmed | at most 5 % | 1.82 % | | | met |
-| function_corners: sink current at mid trim | 14 to 28 nA | 20.35 nA | 19.65 nA | 21.48 nA | met |
-| function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 20.54 nA | 19.62 nA | 21.44 nA | met |
-| tc: box method, 0 to 70 C | at most 500 ppm/C | 267 | 215 | 311 | met |
-| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 469 (worst sample) | | | met |
-| tc_typical (stretch) | at most 300 ppm/C | 267 | | | met |
-| trim: error at the chosen code | at most 5 % | 1.82 % | 3.19 % | 0.57 % | met |
-| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.93 % (worst sample) | | | met |
-| line: 1.6 to 2.0 V | at most 1 %/V | 0.64 | 0.91 | 0.48 | met |
-| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 45.9 | 41.4 | 49.4 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 89 us | fails the 0.5 % drift rule | 181 us | pending |
-| startup_current: start-up block once settled | at most 1 nA | 0.37 | 0.25 | 0.53 | met |
-| supply: total at mid trim, sinks included | at most 400 nA | 359 nA | | | met |
-| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.154 % | 0.150 % | 0.150 % | met |
-| loop_return_ratio: bias loop at vb | at most 0.65 | 0.634 | 0.643 | 0.619 | met |
-| startup_zero_bias: from the bias loop's zero state | at most 200 us | 116 us | fails the drift rule | 193 us | pending |
-| startup_zero_source: from the source loop's zero state | at most 200 us | 71 us | 99 us | 85 us | met |
-| startup_zero_both: from both zero states | at most 200 us | 113 us | fails the drift rule | 182 us | pending |
-| startup_dip: after 50 us at 0.8 V | at most 200 us | 349 us | fails the drift rule | 319 us | pending |
+| function_typical: error at mid trim, untrimmed | at most 5 % | 2.08 % | | | met |
+| function_corners: sink current at mid trim | 14 to 28 nA | 19.58 nA | 18.88 nA | 20.73 nA | met |
+| function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 19.81 nA | 18.92 nA | 20.70 nA | met |
+| tc: box method, 0 to 70 C | at most 500 ppm/C | 228 | 220 | 271 | met |
+| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 424 (worst sample) | | | met |
+| tc_typical (stretch) | at most 300 ppm/C | 228 | | | met |
+| trim: error at the chosen code | at most 5 % | 2.08 % | 0.62 % | 2.65 % | met |
+| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.54 % (worst sample) | | | met |
+| line: 1.6 to 2.0 V | at most 1 %/V | 0.54 | 0.62 | 0.46 | met |
+| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 46.3 | 42.2 | 50.0 | met |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 82 us | 382 us | 159 us | pending |
+| startup_current: start-up block once settled | at most 1 nA | 0.36 | 0.25 | 0.52 | met |
+| supply: total at mid trim, sinks included | at most 400 nA | 347 nA | | | met |
+| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.158 % | 0.159 % | 0.153 % | met |
+| loop_return_ratio: bias loop at vb | at most 0.65 | 0.637 | 0.649 | 0.622 | met |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 116 us | fails the 0.5 % drift rule | 183 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 75 us | 99 us | 86 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 110 us | fails the drift rule | 178 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 389 us | fails the drift rule | 357 us | pending |
 | model: model against transistors | at most 3 % | | | | not built |
 
 The drawn core passes `signoff run signoff/virna_core.toml` in the same CI run: DRC (KLayout deck and
 Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own current through one
-finger of its pg mirror, at 267, 211 and 318 ppm/C (extracted layout). The loop bench also prints the
-closed-loop time constant of the bias loop, 68 to 86 us (design target 35 us). The startup bench prints
-the peak sink current over the final current, 1.5 at tt, 1.0 at ss_cold and 3.7 at ff_hot (design target
-2), and the bias loop's current at the last release of the kick, 22 to 35 % of its final value. The flag
-also toggles while the supply ramps, and those early releases read near 0 %.
+finger of its pg mirror, at 228, 227 and 275 ppm/C (extracted layout). The loop bench also prints the
+closed-loop time constant of the bias loop, 67 to 77 us (design target 35 us). The startup bench prints
+the peak sink current over the final current, 1.25 at tt, 1.0 at ss_cold and 3.4 at ff_hot (design
+target 2), and the bias loop's current at the last release of the kick, 23 to 34 % of its final value.
+The flag also toggles while the supply ramps, and those early releases read near 0 %.
 
 The start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold of its
-inverter at 1.6 V, and the dip is not yet detected at all. Both stand on the pending list with the
-crossing where line sensitivity reads 2.15 %/V (sf, 1.6 V, 0 C); doc/design_notes.rst records the
-attempts.
+inverter at 1.6 V, and the dip is not yet detected at all. They stand on the pending list, and
+doc/design_notes.rst records the attempts.
 
-The whole CI run took 364 s on 8 cores and ends in SIGNOFF OPEN for virna, with every failing item on
+The whole CI run took 432 s on 8 cores and ends in SIGNOFF OPEN for virna, with every failing item on
 the pending list, and SIGNOFF PASS for virna_core.
 
 ## Use
@@ -102,4 +101,4 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
 (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 364 s on 8 cores.
+beside the shared documents, with an empty HOME, it took 432 s on 8 cores.
