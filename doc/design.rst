@@ -17,7 +17,7 @@ The voltages and currents in this section are from the schematic (operating poin
 core (``signoff run signoff/virna.toml`` for the row figures).
 
 Bias loop (virna_bias)
-  M1 and M2 run in weak inversion with K2/K1 = 4 in one unit (w=10 l=20), so the triode resistor M3
+  M1 and M2 run near weak inversion with K2/K1 = 4 in one unit (w=10 l=20), so the triode resistor M3
   sees V_DS3 = eta V_T ln 4, about 45 mV. M3 (gate vb, K3 = 1/56) and the diode M4 (K4 = 1/180) carry
   the same current I_B, about 50 nA, which fixes vb about 0.3 V above the threshold of M4 (equation
   (4)). A three-branch pfet mirror (gate pb) feeds M1, M2 and M4. K3 = 3.2 K4 holds the DC return

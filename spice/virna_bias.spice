@@ -44,8 +44,8 @@ xmqp14 mq_13 pc mq_14 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xmqp15 mq_14 pc mq_15 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqp16 mq_15 pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* m1: diode, K1 = 2 units of w=10 l=20, weak inversion at 50 nA; 400 um2, because the
-* m1/m2 offset reaches the slope of the output through the loop
+* m1: diode, K1 = 2 units of w=10 l=20 at 50 nA, near weak inversion (indicator 0.76 to 0.81);
+* 400 um2, because the m1/m2 offset reaches the slope of the output through the loop
 xm1a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -2,7 +2,7 @@
 
 .subckt virna_source vdd vss vb pc pg ns
 
-* pfet mirror, 1:1, 19 fingers of w=1 l=20 each (about 1.4 nA a finger): the DAC units are the same
+* pfet mirror, 1:1, 19 fingers of w=1 l=20 each (about 2 nA a finger): the DAC units are the same
 * finger, because a narrower pfet_01v8 has a threshold about 90 mV lower and would not track
 xmp5_1 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp5_2 pg_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,14 +46,16 @@ xmp6_19 ns_c pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xmp5k pg pc pg_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp6k ns pc ns_c vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* m5 cascode, gate vb, 80 um wide so that its V_GS stays near 0.3 V and m5 keeps about 0.16 V of V_DS
+* m5 cascode, gate vb, 80 um wide so that its V_GS stays near 0.3 V and m5 keeps about 0.24 V of V_DS
+* at ss_cold
 xmc5a pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5b pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5c pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc5d pg vb m5_d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * m5: lvt against the nfet_01v8 m4, w=1 like m4, m6 and m7; l=3x15.8 with the 19-finger
-* mirror sets the sinks near 20 nA and gives m5 the area that its share of the slope budget needs
+* mirror sets the sinks near 20 nA and gives m5 the area that its share of the slope budget needs;
+* with vb 0.3 V above the threshold of m4 it runs in moderate inversion (indicator about 0.3)
 xm5a m5_d vb m5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5b m5_1 vb m5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5c m5_2 vb vp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=15.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
