@@ -64,3 +64,11 @@ clean:
 	rm -rf build
 
 $(shell mkdir -p build)
+
+# model figures that CI does not run: TC and trim over 300 mismatch samples, and the noise spectrum,
+# at tt, ss_cold and ff_hot, written to build/model/
+.PHONY: model-report
+model-report: layout
+	$(PYTHON) -m sizing.slope --seeds 0
+	signoff sim $(CONFIG) model -j 2
+	$(PYTHON) -m model.report build/signoff/virna.sim.model/spec/model

@@ -27,8 +27,8 @@ class BlockError(RuntimeError):
 
 class Corner:
     def __init__(self, header, netlist, folder, vdd, temp_c, name="tt"):
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.folder = Path(folder)
         self.vdd = float(vdd)
         self.temp_c = float(temp_c)
@@ -181,16 +181,42 @@ def whole_deck(corner):
     return deck(corner, "model comparison: the whole circuit against temperature", body, control)
 
 
+# noise: the finger copy of the core, and a sink and the finger copy of the mirror with quiet gate lines
+
+NOISE_SWEEP = "dec 10 1 10k"
+
+
+def noise_input(lines):
+    # .noise needs an ac value on its input source
+    return [line + " ac 1" if line.split()[:1] == ["vsup"] else line for line in lines]
+
+
+def noise_control(sense, output):
+    return [f"hsense sense 0 {sense} 1e9"], [f"noise v(sense) vsup {NOISE_SWEEP}", "setplot noise1",
+                                             "let density = onoise_spectrum / 1e9", f"wrdata {output} density"]
+
+
+def core_noise_deck(corner):
+    sense, control = noise_control("vout", "core_noise.txt")
+    body = noise_input(bench_body(ROOT / "bench" / "core.sp"))
+    return deck(corner, "model block: noise of virna_core", body + sense, control)
+
+
+def mirror_noise_deck(corner, core, sense_source, output, code=8):
+    gate = float(np.interp(corner.temp_c, core["temp"], core["gate"]))
+    cascode = float(np.interp(corner.temp_c, core["temp"], core["cascode"]))
+    body = mirror_body(corner, code, f"vgate pg 0 dc {gate:.9g}", f"vcascode pc 0 dc {cascode:.9g}")
+    sense, control = noise_control(sense_source, output)
+    return deck(corner, "model block: noise of virna_mirror", noise_input(body) + sense, control)
+
+
 # runs
 
-def run(corner, name, text, output, timeout=900):
+def ngspice(corner, name, text, timeout=900):
     corner.folder.mkdir(parents=True, exist_ok=True)
     deck_path = corner.folder / f"{name}.sp"
     log_path = corner.folder / f"{name}.log"
-    output_path = corner.folder / output
     deck_path.write_text(text)
-    if output_path.exists():
-        output_path.unlink()
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=corner.folder, capture_output=True,
                                 text=True, timeout=timeout)
@@ -204,7 +230,33 @@ def run(corner, name, text, output, timeout=900):
     if result.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit {result.returncode}"
         raise BlockError(f"{name}: ngspice failed ({reason}), see {log_path}")
+    return log
+
+
+def run(corner, name, text, output):
+    output_path = corner.folder / output
+    if output_path.exists():
+        output_path.unlink()
+    ngspice(corner, name, text)
     return read(output_path)
+
+
+def printed(corner, name, text, names):
+    # values that the deck prints as "name = value", each exactly once
+    values = {}
+    for line in ngspice(corner, name, text).splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() in names:
+            if key.strip() in values:
+                raise BlockError(f"{name}: {key.strip()} printed twice")
+            try:
+                values[key.strip()] = float(value)
+            except ValueError:
+                raise BlockError(f"{name}: {key.strip()} is not a number") from None
+    missing = [key for key in names if key not in values]
+    if missing:
+        raise BlockError(f"{name}: not printed: {', '.join(missing)}")
+    return values
 
 
 def read(path):
@@ -215,13 +267,27 @@ def read(path):
     return {SCALES.get(key, key): value for key, value in table.items()}
 
 
+# block, deck, table; the core comes first because the others take its node voltages
+RUNS = (
+    ("gate_step", gate_step_deck, "gate_step.txt"),
+    ("mirror", mirror_deck, "mirror.txt"),
+    ("core_supply", lambda corner, core: core_supply_deck(corner), "core_supply.txt"),
+    ("mirror_supply", mirror_supply_deck, "mirror_supply.txt"),
+    ("whole", lambda corner, core: whole_deck(corner), "tc.txt"),
+)
+
+
 def simulate(corner):
-    # every block at this corner; the core comes first because the others take its node voltages
-    core = run(corner, "core", core_deck(corner), "core.txt")
-    results = {"core": core}
-    results["gate_step"] = run(corner, "gate_step", gate_step_deck(corner, core), "gate_step.txt")
-    results["mirror"] = run(corner, "mirror", mirror_deck(corner, core), "mirror.txt")
-    results["core_supply"] = run(corner, "core_supply", core_supply_deck(corner), "core_supply.txt")
-    results["mirror_supply"] = run(corner, "mirror_supply", mirror_supply_deck(corner, core), "mirror_supply.txt")
-    results["whole"] = run(corner, "whole", whole_deck(corner), "tc.txt")
+    results = {"core": run(corner, "core", core_deck(corner), "core.txt")}
+    for name, make, output in RUNS:
+        results[name] = run(corner, name, make(corner, results["core"]), output)
+    return results
+
+
+def load(folder):
+    # the tables of an earlier run of the model bench
+    folder = Path(folder)
+    results = {"core": read(folder / "core.txt")}
+    for name, _, output in RUNS:
+        results[name] = read(folder / output)
     return results

@@ -231,3 +231,60 @@ def test_command_without_environment_exits_nonzero():
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "err_pct" not in result.stdout
+
+
+# model report
+
+from model import report  # noqa: E402
+
+
+def test_trim_error_known_code():
+    units = np.ones(22)
+    assert report.trim_error(2e-9, units, 1.0, np.ones(4)) == (pytest.approx(0.0, abs=1e-9), 8)
+    # 10 % high: code 6 gives 19.07 nA (4.67 % low) and code 7 gives 20.53 nA (2.67 % high)
+    error, code = report.trim_error(2.2e-9, units, 1.0, np.ones(4))
+    assert code == 7
+    assert error == pytest.approx((2.2 * 14 * 2 / 3 - 20) / 20 * 100, rel=1e-6)
+
+
+def test_trim_error_worst_sink_in_both_orders():
+    units = np.ones(22)
+    first = report.trim_error(2e-9, units, 1.0, [1.0, 1.03, 0.99, 1.0])
+    second = report.trim_error(2e-9, units, 1.0, [1.03, 1.0, 1.0, 0.99])
+    assert first == second
+    assert first[0] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_trim_error_needs_every_unit():
+    with pytest.raises(report.ReportError):
+        report.trim_error(2e-9, np.ones(21), 1.0, np.ones(4))
+
+
+def test_gains_through_their_temperatures():
+    gains = np.array([[1.0, 2.0, 5.0], [-3.0, -3.0, -3.0]])
+    assert np.allclose(report.gains_at(gains, [0.0, 27.0, 70.0]), gains)
+
+
+def test_sample_tc_known_slope():
+    # one group whose gain rises 1/V per 70 C, offset 1 mV: ln I gains 1e-3 over the sweep
+    temps = TEMPS
+    gains = np.array([[0.0, 27 / 70, 1.0]])
+    tc = report.sample_tc(temps, 20e-9 + 0 * temps, gains, np.array([[1e-3], [-2e-3]]))
+    assert tc[0] == pytest.approx(1e-3 / 70 * 1e6, rel=0.01)
+    assert tc[1] == pytest.approx(2e-3 / 70 * 1e6, rel=0.01)
+
+
+def test_budget_read_and_refused(tmp_path):
+    good = tmp_path / "budget_tt.csv"
+    good.write_text("group,g_0,g_27,g_70,slope_gain,first_order,sigma_vth,sigma_slope\n"
+                    "M1,90,85,75,-0.25,-0.28,2.7e-4,6.9e-5\n")
+    names, gains, sigmas = report.read_budget(good)
+    assert names == ["M1"] and gains[0, 2] == 75 and sigmas[0] == pytest.approx(2.7e-4)
+    with pytest.raises(report.ReportError):
+        report.read_budget(tmp_path / "absent.csv")
+    for text in ("group,g_0\nM1,90\n", "group,g_0,g_27,g_70,sigma_vth\nM1,90,x,75,2e-4\n",
+                 "group,g_0,g_27,g_70,sigma_vth\nM1,90,85,75,0\n"):
+        bad = tmp_path / "bad.csv"
+        bad.write_text(text)
+        with pytest.raises(report.ReportError):
+            report.read_budget(bad)
