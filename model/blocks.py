@@ -210,6 +210,21 @@ def mirror_noise_deck(corner, core, sense_source, output, code=8):
     return deck(corner, "model block: noise of virna_mirror", noise_input(body) + sense, control)
 
 
+# rejection: the mirror and its filter with the gate lines held to the supply, as the pg capacitor holds
+# them at 1 MHz, so that what reaches the sinks is the mirror's own coupling
+
+def rejection_deck(corner, core, frequency=1e6, code=8):
+    gate = float(np.interp(corner.temp_c, core["temp"], core["gate"]))
+    cascode = float(np.interp(corner.temp_c, core["temp"], core["cascode"]))
+    body = mirror_body(corner, code, f"bgate pg 0 v = v(vdd) - {corner.vdd - gate:.9g}",
+                       f"bcascode pc 0 v = v(vdd) - {corner.vdd - cascode:.9g}")
+    body = noise_input(body) + ["xfilter vdd 0 pg ng virna_filter"]
+    control = ["op", "let dc_current = -i(vs0)", f"ac lin 1 {frequency:g} {frequency:g}",
+               "let ripple = mag(i(vs0))", "let current = op1.dc_current",
+               "echo ripple = $&ripple", "echo current = $&current"]
+    return deck(corner, "model block: virna_mirror and virna_filter at 1 MHz", body, control)
+
+
 # runs
 
 def ngspice(corner, name, text, timeout=900):

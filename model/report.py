@@ -156,6 +156,13 @@ def mirror_gains(corner, core):
     return values["unit_gm_id"], 2 / values["sink_overdrive"]
 
 
+def rejection(corner, core):
+    values = blocks.printed(corner, "rejection", blocks.rejection_deck(corner, core), ("ripple", "current"))
+    if values["current"] <= 0 or values["ripple"] <= 0:
+        raise ReportError("mirror carries no current or no ripple at 1 MHz")
+    return float(reference.rejection_db(corner.vdd, 1.0, values["ripple"] / values["current"]))
+
+
 def write_rows(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -185,11 +192,13 @@ def corner_report(name, runs, budgets, out):
     write_rows(folder / "noise.csv", ["frequency_hz", "density_a_per_rthz"],
                [(f"{f:g}", f"{np.sqrt(d):.4e}") for f, d in zip(frequency, density)])
 
+    rejection_db = rejection(corner, results["core"])
     tcs = np.array([row[1] for row in rows])
     trims = np.array([row[2] for row in rows])
     return {"corner": name, "err_pct": error, "tc_median": float(np.median(tcs)), "tc_worst": float(tcs.max()),
             "tc_over": int(np.sum(tcs > 500)), "trim_worst": float(trims.max()), "trim_over": int(np.sum(trims > 5)),
-            "noise_pct": noise_pct, "unit_sigma_pct": mirror_sigmas(unit_gain, sink_gain)[0] * 100,
+            "noise_pct": noise_pct, "rejection_db": rejection_db,
+            "line_pct_per_v": abs(params["core_line"] + params["mirror_line"]) * 100, "unit_sigma_pct": mirror_sigmas(unit_gain, sink_gain)[0] * 100,
             "sink_sigma_pct": mirror_sigmas(unit_gain, sink_gain)[1] * 100}
 
 
@@ -200,14 +209,15 @@ def main(arguments=None):
     parser.add_argument("--out", default="build/model")
     args = parser.parse_args(arguments)
     lines = ["| corner | model against transistors | TC median | TC worst | over 500 ppm/C | trim worst | over 5 % "
-             "| DAC unit sigma | sink sigma | noise 1 Hz to 10 kHz |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| DAC unit sigma | sink sigma | noise 1 Hz to 10 kHz | line | rejection at 1 MHz |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in CORNERS:
         entry = corner_report(name, args.runs, args.budgets, args.out)
         lines.append(f"| {name} | {entry['err_pct']:.2f} % | {entry['tc_median']:.0f} ppm/C | "
                      f"{entry['tc_worst']:.0f} ppm/C | {entry['tc_over']} of {SAMPLES} | {entry['trim_worst']:.2f} % | "
                      f"{entry['trim_over']} of {SAMPLES} | {entry['unit_sigma_pct']:.2f} % | "
-                     f"{entry['sink_sigma_pct']:.2f} % | {entry['noise_pct']:.3f} % rms |")
+                     f"{entry['sink_sigma_pct']:.2f} % | {entry['noise_pct']:.3f} % rms | "
+                     f"{entry['line_pct_per_v']:.2f} %/V | {entry['rejection_db']:.0f} dB |")
     text = "\n".join(lines) + "\n"
     (Path(args.out) / "table.md").write_text(text)
     print(text, end="")
