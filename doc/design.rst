@@ -123,3 +123,108 @@ lists virna_core with that layout, so every row of the specification runs on the
 cell is 26455 um2, and doc/virna_core_layout.png shows it.
 
 .. image:: virna_core_layout.png
+
+Model of errors and noise
+-------------------------
+
+The model (``model/``) follows equations (1) to (8) of "Current Reference Circuit for Subthreshold CMOS
+LSIs" and takes every parameter from simulations of the blocks alone at the corner in question, never
+from the whole circuit that it is compared with. The bench ``model`` of signoff/virna.toml is one
+command (``python3 -m model.bench``) that runs these blocks through the sign-off header and netlist, so
+the core is its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Block simulation
+     - Equation
+   * - Mobility exponent m
+     - virna_core, 0 to 70 C, with a copy of the bias branch current I_B
+     - (2) and (3) give I_B proportional to T^(2 - m)
+   * - Slope factor eta(T) of M5
+     - virna_core with vb forced 2 mV either side of its closed-loop value at every temperature
+     - (1): eta = Delta V_GS5 / (V_T Delta ln I)
+   * - V_B and V_P
+     - virna_core, 0 to 70 C
+     - (4) and (6), read as node voltages of the running loops
+   * - Threshold of M5, V_TH5 = a5 + b5 T
+     - virna_core, the current of one pg finger against temperature
+     - (5) with I0 proportional to T^(2 - m), fitted for the prefactor, a5 and b5
+   * - Mirror error of each sink
+     - virna_mirror with pg and pc taken from the core, 0 to 70 C, code 8
+     - sink = unit x (7 + k) x 2/3 x error, the error a straight line in temperature
+   * - Line terms
+     - virna_core, and virna_mirror with its gate lines following the supply, 1.6 to 2.0 V
+     - the relative slopes of the two add
+   * - Rejection at 1 MHz
+     - virna_mirror and virna_filter with the gate lines held to the supply
+     - relative ripple of the supply over that of a sink
+   * - Noise from 1 Hz to 10 kHz
+     - .noise of the core's pg finger and of the mirror with quiet gate lines
+     - S_sink = r^2 (S_finger - S_unit) + S_mirror, fitted as K/f + W and integrated in closed form
+   * - Mismatch
+     - the slope budget of ``python3 -m sizing.slope`` (gains of every core group at 0, 27 and 70 C),
+       and the operating point of a DAC unit and a sink in the mirror
+     - ln I moves by g(T) dV for each group; DAC units and sinks draw from the kit's mismatch
+
+The threshold slope b5 adds b5 q/(eta k) to ln I, which only the temperature dependence of eta tells
+apart from the prefactor, so the fit refuses an eta that is flat over temperature. M5 is in moderate
+inversion, so the eta of the model (about 3) is that of M5 at its own operating point and not the weak
+inversion slope factor of the device. The Delta V_TH that the bench prints is what remains of the
+exponent of (5) once the ratio terms of (7) with the drawn K ratios are taken out. With that eta it is
+about -180 mV, not the 7 to 28 mV that condition (9) asks of the device thresholds, and it is printed
+for reference only.
+
+The bench fits the model, runs the whole circuit from 0 to 70 C (the tc bench's deck), and prints
+err_pct, the worst difference between model and transistors over the four sinks, for the row model.
+``signoff sim signoff/virna.toml model`` at commit 6461016 read 0.09 % at tt, 0.09 % at ss_cold and
+0.07 % at ff_hot (extracted core). The same run gave m = 1.86, 1.82 and 1.89 and V_TH5 = 495, 522 and
+469 mV at 27 C.
+
+The planted fault tests/faults/dead_detector_grounded.patch puts the source of the bias flag's dead
+detector on vss. The core and the mirror alone do not contain it, so the model keeps its value, while
+the whole circuit at ff_hot holds the flag near mid-supply and moves the sinks. The model row reads
+24.7 % at ff_hot with the fault (``signoff sim`` of the patched tree at commit 39e8ae3).
+
+``make model-report`` runs the slope budget, the model bench at the three corners, and
+``python3 -m model.report``, which draws 300 mismatch samples (seed 7) and writes the TC and trim
+distributions, the noise spectrum and a table to build/model/. These are model figures. The run at
+commit 352d994 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TC median
+     - TC worst of 300
+     - Trim worst of 300
+     - Noise, 1 Hz to 10 kHz
+     - Line
+     - Rejection at 1 MHz
+   * - tt
+     - 269 ppm/C
+     - 466 ppm/C
+     - 4.26 %
+     - 0.130 % rms
+     - 0.46 %/V
+     - 49 dB
+   * - ss_cold
+     - 265 ppm/C
+     - 451 ppm/C
+     - 4.23 %
+     - 0.129 % rms
+     - 0.52 %/V
+     - 45 dB
+   * - ff_hot
+     - 288 ppm/C
+     - 511 ppm/C
+     - 4.29 %
+     - 0.129 % rms
+     - 0.39 %/V
+     - 53 dB
+
+One of the 300 samples at ff_hot exceeds 500 ppm/C in the model. The specification holds the mismatch
+samples at typical, where none of the 300 does. The slope budget behind these figures comes from the
+schematic of the core, and the mirror's sigmas from the kit's mismatch expression with the operating
+point of the mirror alone (a DAC unit 2.0 to 2.5 %, a sink 0.4 to 0.6 %).
