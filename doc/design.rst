@@ -178,7 +178,7 @@ for reference only.
 
 The bench fits the model, runs the whole circuit from 0 to 70 C (the tc bench's deck), and prints
 err_pct, the worst difference between model and transistors over the four sinks, for the row model.
-``signoff sim signoff/virna.toml model`` at commit 6461016 read 0.09 % at tt, 0.09 % at ss_cold and
+``signoff sim signoff/virna.toml model`` at commit 39e8ae3 read 0.09 % at tt, 0.09 % at ss_cold and
 0.07 % at ff_hot (extracted core). The same run gave m = 1.86, 1.82 and 1.89 and V_TH5 = 495, 522 and
 469 mV at 27 C.
 
