@@ -85,6 +85,11 @@ def test_model_reproduces_its_own_circuit():
     error, _ = bench.compare(params, whole)
     assert error < 0.1
     assert params["law"]["m"] == pytest.approx(M, rel=0.01)
+    temp_k = reference.kelvin(27.0)
+    eta_27 = float(np.interp(27.0, TEMPS, ETA))
+    expected = (float(synthetic_gate_source(27.0)) - (VTH_0K + VTH_SLOPE * temp_k)
+                - eta_27 * reference.thermal_voltage(temp_k) * bench.RATIO_TERMS)
+    assert bench.delta_vth(params) == pytest.approx(expected, rel=0.01)
 
 
 @pytest.mark.parametrize("name", ["eta", "m", "vth_0k", "mirror"])
