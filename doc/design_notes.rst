@@ -224,3 +224,15 @@ and 0.62 %/V at ss_cold (``signoff sim``). The inversion indicator reads 0.76 to
 put M5 into moderate inversion. The temperature coefficient was set on sweeps of the whole circuit and
 meets its rows, but the first-order form of equation (8) does not describe this operating point. The
 first-order sigma of I_OUT from core mismatch is 5.8 %, under the 8 % target, led by MP2 (3.2 %).
+
+Fitting the model
+-----------------
+
+A first fit of (7) to the core's current left m, Delta V_TH and the prefactor free with one eta. Over
+0 to 70 C ln T and 1/T are nearly collinear, so it matched the core within 0.03 % with m = -0.26, which
+is no mobility exponent (``signoff sim`` of the model bench at tt). Taking m from the bias current
+instead, which (2) and (3) make proportional to T^(2 - m), gave m = 1.86, but with one eta the fit then
+missed the transistors by 0.86 % and read a box TC of 37 ppm/C against their 228, because the bow of
+I(T) comes from M5 in moderate inversion. The model now reads V_B - V_P from the core's nodes and eta(T)
+of M5 from a gate step at every temperature, and fits only the prefactor and the threshold line of M5
+in (5). It meets the transistors within 0.1 % at the three corners and follows their TC within 15 ppm/C.
