@@ -42,7 +42,7 @@ sizing:
 	$(PYTHON) -m sizing
 	$(PYTHON) -m sizing.circuit
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot datasheet-plots
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
@@ -50,6 +50,10 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/virna_core.gds doc/virna_core_layout.png
+
+# datasheet figures from fresh runs of tc, line, trim and startup
+datasheet-plots: layout
+	$(PYTHON) doc/plots.py
 
 check:
 	$(PYTHON) -m pytest -q tests
