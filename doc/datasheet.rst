@@ -1,0 +1,576 @@
+VIRNA datasheet
+===============
+
+VIRNA is a 20 nA current reference for SKY130 with four sinks that carry the same trimmed current. It
+carries the subthreshold reference of Ueno, Asai and Amemiya ("Current Reference Circuit for Subthreshold
+CMOS LSIs", sections II.A and II.B) to a 1.6 to 2.0 V supply. A triode MOS resistor, biased by a
+diode-connected nfet in strong inversion, sets the current of a subthreshold output device, and the
+threshold difference between the lvt and standard nfets cancels the temperature coefficient over 0 to
+70 C. A 4-bit trim scales the four sinks together from 7/15 to 22/15 of nominal. The block contains no
+resistor and no amplifier.
+
+Block diagram
+-------------
+
+::
+
+          vdd ─┬────────────────┬─────────────────────┬──────────────────────┐
+               │                │                     │                      │
+        ┌──────┴──────┐  vb  ┌──┴───────────┐ pg, pc  ┌┴─────────────────────┐
+        │ virna_bias  ├─────►│ virna_source ├────────►│ virna_mirror         ├─► isink0..3
+        └──┬──────────┘      └──────────────┘         │ DAC: 7 + k of 15     │
+   pb, pc  │ nb                 │ pg, ns              │ units, ng to sinks   │
+        ┌──┴────────────────────┴──┐   ┌──────────────┤                      │
+        │ virna_startup            │   │ virna_filter ├─ pg, ng (MIM)        │
+        └──────────────────────────┘   └──────────────┘└──────▲──────────────┘
+ virna_core = virna_bias + virna_source                       │ trim0..3
+
+virna_bias and virna_source form the reference and are drawn as one cell, virna_core. virna_startup
+starts both loops, virna_mirror holds the trim DAC and the four cascoded sinks, and virna_filter places
+MIM capacitors on the output gate lines pg and ng.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 42 26
+
+   * - Pin
+     - Kind
+     - Function
+     - Levels
+   * - vdd
+     - supply
+     - Positive supply, which may be shared with the sensor's logic
+     - 1.6 to 2.0 V
+   * - vss
+     - ground
+     - Ground and substrate
+     - 0 V
+   * - trim0 .. trim3
+     - static CMOS input
+     - Trim code k, trim3 the MSB. Each sink carries 20 nA x (7 + k)/15 at nominal
+     - vss or vdd, no internal pull
+   * - isink0 .. isink3
+     - current sink
+     - Output current drawn into the pin, nominal 20 nA at k = 8
+     - 0.4 V to vdd - 0.4 V
+
+VIRNA has no clocked logic. The trim pins are static inputs into transistor-level inverters, so the
+logic checks of ``signoff`` do not apply to it and there is no OpenROAD flow to run. Its report prints
+logic, liberty and arcs as N/A with the reason that the no_liberty key of the included limits gives:
+"VIRNA is an analog current reference: its views are SPICE netlists and a Python model of its errors,
+not Liberty timing" (printed by ``signoff run signoff/virna.toml --only logic,liberty,arcs`` at commit
+53680d1).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - Supply vdd
+     - 1.6 V
+     - 2.0 V
+     - fed through the 20 ohm grid in every testbench
+   * - Temperature
+     - 0 C
+     - 70 C
+     -
+   * - Sink pin voltage, isink0 .. isink3
+     - 0.4 V
+     - vdd - 0.4 V
+     - referred to vss
+   * - Trim pin level, trim0 .. trim3
+     - vss
+     - vdd
+     - static CMOS, each pin held at one rail
+
+Electrical characteristics
+--------------------------
+
+Every figure is taken at code 8 with the sinks at both compliance ends, unless its row says otherwise.
+Min and Max span the three corners tt (1.8 V, 27 C), ss_cold (1.6 V, 0 C, high resistance and
+capacitance) and ff_hot (2.0 V, 70 C, low resistance and capacitance), and Typ is tt. The current rows
+span every sink, and the other rows take the worst sink at each corner, as the specification's rows do.
+A sweep of temperature or supply runs at its corner's process. The Crossings column gives the range
+recorded at the nine crossings that CI does not run (SS at 1.6 V and 70 C, FF at 1.6 V and 70 C and at
+2.0 V and 0 C, SF and FS at 1.6 V and 0 C and at 2.0 V and 70 C, SS with low passives at 1.6 V and 0 C,
+and FF with high passives at 2.0 V and 70 C). The Run column names a run in the table of runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 9 9 14 8 13 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Crossings
+     - Unit
+     - Limit
+     - Run
+   * - Sink current, untrimmed
+     - 18.88
+     - 19.58 to 19.60
+     - 20.73
+     - in band, figures not recorded
+     - nA
+     - 14 to 28
+     - corners (function)
+   * - Sink current, untrimmed, at 1.6 V and 70 C
+     - 18.92
+     - 19.82
+     - 20.70
+     -
+     - nA
+     - 14 to 28
+     - corners (function)
+   * - Error against 20 nA, untrimmed
+     -
+     - 2.08
+     -
+     -
+     - %
+     - at most 5 (tt)
+     - corners (function)
+   * - Error against 20 nA at the chosen code, 27 C
+     - 0.62
+     - 2.08
+     - 2.65
+     -
+     - %
+     - at most 5
+     - plots (trim)
+   * - Error at the chosen code, 40 mismatch samples at tt
+     -
+     -
+     - 3.54
+     -
+     - %
+     - at most 5
+     - mismatch (trim)
+   * - Temperature coefficient, box method, 0 to 70 C
+     - 220
+     - 228
+     - 271
+     - 239 to 354
+     - ppm/C
+     - at most 500 (300 at tt, stretch)
+     - plots (tc)
+   * - Temperature coefficient, 40 mismatch samples at tt
+     -
+     -
+     - 424
+     -
+     - ppm/C
+     - at most 500
+     - mismatch (tc)
+   * - Line sensitivity, 1.6 to 2.0 V
+     - 0.46
+     - 0.54
+     - 0.62
+     - 0.82 at sf, 1.6 V, 0 C
+     - %/V
+     - at most 1
+     - plots (line), line crossing
+   * - Supply rejection, 50 mV at 1 MHz through 20 ohms
+     - 42.2
+     - 46.3
+     - 50.0
+     - 37 to 51
+     - dB
+     - at least 20
+     - corners (psrr)
+   * - Start-up, within 5 % after a 10 us ramp
+     - 82
+     - 82
+     - 382
+     - 208 to 363, and no settled value at two crossings
+     - us
+     - at most 200 (unmet)
+     - plots (startup)
+   * - Start-up circuit current, settled
+     - 0.25
+     - 0.36
+     - 0.52
+     -
+     - nA
+     - at most 1
+     - plots (startup)
+   * - Total supply current, sinks included, 1.8 V, 27 C
+     -
+     - 347
+     -
+     -
+     - nA
+     - at most 400
+     - corners (supply)
+   * - Output noise, 1 Hz to 10 kHz, estimated from .noise
+     - 0.153
+     - 0.158
+     - 0.159
+     -
+     - % rms
+     - at most 1 (stretch)
+     - corners (noise)
+   * - Return ratio of the bias loop at vb
+     - 0.622
+     - 0.637
+     - 0.649
+     -
+     -
+     - at most 0.65
+     - corners (loop)
+   * - Model against transistors, 0 to 70 C
+     -
+     -
+     -
+     -
+     - %
+     - at most 3
+     - not built
+
+The chosen code is 8 at tt and ff_hot and 9
+at ss_cold, and the 40 mismatch samples chose codes 6 to 11. The 40 samples of the temperature
+coefficient have a sigma of 60 ppm/C. The loop bench also prints the settling time constant of the bias
+loop, 67 to 77 us.
+
+.. list-table:: Runs behind the figures
+   :header-rows: 1
+   :widths: 14 48 12 26
+
+   * - Run
+     - Command
+     - Commit
+     - Netlist
+   * - corners
+     - ``signoff sim signoff/virna.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2``, one run for
+       each bench named in the row (supply with ``--corner tt``)
+     - b684944
+     - extracted core, other blocks schematic
+   * - plots
+     - ``make datasheet-plots``, which runs the same command for tc, line, trim and startup
+     - 53680d1
+     - extracted core, other blocks schematic
+   * - mismatch
+     - ``signoff sim signoff/virna.toml BENCH --corner tt -j 2 --out build/signoff/virna.sim.BENCH_mismatch``
+       for tc and trim, 40 fixed-seed samples
+     - b684944
+     - extracted core, other blocks schematic
+   * - crossings
+     - ``make crossings``, recorded in the design notes (section Crossings)
+     - 3c40cbe
+     - extracted core, before the narrower M2 cascode
+   * - line crossing
+     - ``signoff sim crossings/virna_crossings.toml line --corner sf_1v6_0c``, recorded in the design
+       notes (section Operating points after the resize)
+     - the circuit of 12e4186
+     - extracted core
+
+Commits b684944 and 53680d1 hold the same circuit, benches and configuration. "Extracted core" means
+that virna_core is simulated from the capacitance extraction of its layout, while virna_startup,
+virna_mirror and virna_filter are transistor schematics with junction areas and estimated wire loads.
+The crossings ran before the M2 cascode was narrowed, and only the line bench at sf, 1.6 V, 0 C was
+run again after that change.
+
+.. figure:: datasheet_tc.png
+
+   Sink current against temperature at code 8. Run plots (tc), extracted core.
+
+.. figure:: datasheet_line.png
+
+   Sink current against supply at code 8, with the upper sinks held 0.4 V below the swept supply. Run
+   plots (line), extracted core.
+
+Trim
+----
+
+The trim code k steers 1, 2, 4 and 8 DAC units to the output, added to 7 fixed units, so each sink
+carries (7 + k)/15 of its current at k = 8. One code serves all four sinks. The table comes from the
+trim testbench at tt and 27 C (run plots), which powers up once and steps the 16 codes in one transient,
+200 us a code, and reads every sink just before the next step. The last column is the mean of the four
+sinks against its value at code 8, to be compared with (7 + k)/15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 22 26
+
+   * - Code k
+     - (7 + k)/15
+     - Lowest sink (nA)
+     - Highest sink (nA)
+     - Mean against code 8
+   * - 0
+     - 0.4667
+     - 9.14
+     - 9.15
+     - 0.4668
+   * - 1
+     - 0.5333
+     - 10.45
+     - 10.45
+     - 0.5334
+   * - 2
+     - 0.6000
+     - 11.75
+     - 11.76
+     - 0.6001
+   * - 3
+     - 0.6667
+     - 13.06
+     - 13.07
+     - 0.6668
+   * - 4
+     - 0.7333
+     - 14.36
+     - 14.37
+     - 0.7334
+   * - 5
+     - 0.8000
+     - 15.67
+     - 15.68
+     - 0.8001
+   * - 6
+     - 0.8667
+     - 16.97
+     - 16.98
+     - 0.8668
+   * - 7
+     - 0.9333
+     - 18.28
+     - 18.29
+     - 0.9335
+   * - 8
+     - 1.0000
+     - 19.58
+     - 19.60
+     - 1.0000
+   * - 9
+     - 1.0667
+     - 20.89
+     - 20.90
+     - 1.0667
+   * - 10
+     - 1.1333
+     - 22.19
+     - 22.21
+     - 1.1334
+   * - 11
+     - 1.2000
+     - 23.50
+     - 23.52
+     - 1.2001
+   * - 12
+     - 1.2667
+     - 24.80
+     - 24.82
+     - 1.2666
+   * - 13
+     - 1.3333
+     - 26.11
+     - 26.13
+     - 1.3333
+   * - 14
+     - 1.4000
+     - 27.41
+     - 27.44
+     - 1.4000
+   * - 15
+     - 1.4667
+     - 28.72
+     - 28.75
+     - 1.4667
+
+The chosen code at tt is 8, where the worst sink reads 2.08 % under 20 nA.
+
+.. figure:: datasheet_trim.png
+
+   Sink current against trim code at tt and 27 C, with the band of 5 % around 20 nA. Run plots (trim),
+   extracted core.
+
+Start-up and mode behaviour
+---------------------------
+
+VIRNA has no enable pin and starts by itself when vdd rises. virna_startup watches each loop with a flag
+of its own. The bias flag is pulled down by an nfet whose gate is pb and whose source is vb, which
+conducts in the zero state without any loop current. While that flag is low, long pfets inject into the
+diodes nb and vb, and the flag rises within microseconds of pb falling, which ends the kick. The source
+loop is started by a pull-down on pg, enabled only while the bias flag is high and the source flag is
+low. Once both flags sit at the rails the block draws the start-up circuit current of the electrical
+table. The start-up time after a 10 us ramp is given there, and the figure below shows the waveforms.
+
+.. figure:: datasheet_startup.png
+
+   Sink current after the end of a 10 us supply ramp at the three corners, with the band of 5 % around
+   the value at 600 us and the settling time of the startup row. Run plots (startup), extracted core.
+
+The start-up benches also print the peak current, the kicks and the recovery from forced states. A
+recovery case either forces the zero state of a loop through the operating point with the flags left
+high and is timed from the start, or dips the supply to 0.8 V for 50 us and is timed from the end of the
+dip. A run has no
+settled value when the current at 600 us lies outside 14 to 28 nA or moves by more than 0.5 % up to
+1.2 ms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 12 20
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Peak sink current over final, after the ramp
+     - 1.25
+     - 1.005
+     - 3.39
+     - 2 (design target)
+   * - Bias loop current at the last release, share of final
+     - 31.1 %
+     - 23.1 %
+     - 33.9 %
+     -
+   * - Recovery from the bias loop's zero state
+     - 116 us
+     - no settled value
+     - 183 us
+     - at most 200 us
+   * - Recovery from the source loop's zero state
+     - 75 us
+     - 99 us
+     - 86 us
+     - at most 200 us
+   * - Recovery from the zero state of both loops
+     - 110 us
+     - no settled value
+     - 178 us
+     - at most 200 us
+   * - Recovery after 50 us at 0.8 V
+     - 389 us
+     - no settled value
+     - 357 us
+     - at most 200 us
+
+The first two rows come from run plots (startup), the others from run corners (startup_zero_bias,
+startup_zero_source, startup_zero_both and startup_dip), all with the extracted core. The flag also
+toggles while the supply ramps, and those early releases read near 0 %. Slow ramps were run once on the
+commit after 3c40cbe (``signoff sim crossings/virna_crossings.toml startup_ramp``, design notes, section
+Crossings). After a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and ss_cold, and after
+a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end.
+
+Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
+project's pending list:
+
+- startup at ss_cold, 382 us. The bias flag's low level follows vb up to the threshold of the flag
+  inverter at 1.6 V, so the kick throttles itself.
+- startup_zero_bias and startup_zero_both at ss_cold, no settled value, because the bias flag chatters
+  for the same reason (14 releases in each run).
+- startup_dip at every corner, 389 us at tt and 357 us at ff_hot and no settled value at ss_cold. The dip
+  leaves pg and ng far from their values and no flag fires.
+- startup at the crossings, 208 to 363 us at ff and fs at both supply ends and at ss, 1.6 V, 70 C, and
+  no settled value at sf and at ss with low passives at 1.6 V, 0 C (run crossings).
+
+The design notes record the attempts on the bias flag (section Bias flag at ss_cold).
+
+A change of trim code is a mode change without a row. The DAC units are steered between the output and
+vss and never switch off, so a code change does not disturb pg through their gate charge. The settling
+after a code change was not measured on its own. In the trim testbench every code has 200 us to settle
+and is read 4 us before the next code is applied.
+
+Model figures
+-------------
+
+This section will hold two figures from the Python model of the errors, its current against temperature
+over the transistors' I(T) at the three corners, and its distributions of the temperature coefficient
+and of the error after trim over 300 mismatch samples.
+
+Layout
+------
+
+virna_core holds every device of virna_bias and virna_source in common-centroid arrays with dummies, one
+n-well for the pfets and a p-tap guard ring on vss. It measures 104.36 x 253.50 um (26455 um2), and its
+bounding box runs from (-2.93, -2.93) to (101.43, 250.57) um in the cell's own coordinates. The pins are
+labels on metal 1 at the positions below. These figures were read with gdstk from
+build/gds/virna_core.gds, which ``make layout`` wrote at commit 53680d1, by ``make datasheet-plots``
+(build/datasheet/tables.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Pin
+     - Net
+     - x (um)
+     - y (um)
+   * - vdd
+     - supply
+     - 97.90
+     - 203.25
+   * - vss
+     - ground and guard ring
+     - 88.30
+     - 72.80
+   * - nb
+     - gate of M1 and M2
+     - 90.10
+     - 90.56
+   * - vb
+     - gate of M3 to M5 and of the nfet cascodes
+     - 91.90
+     - 116.72
+   * - pb
+     - gate of the bias mirror
+     - 91.30
+     - 131.15
+   * - ns
+     - gate of M6 and M7
+     - 93.70
+     - 132.25
+   * - pc
+     - gate of every pfet cascode
+     - 90.70
+     - 157.61
+   * - pg
+     - gate of the source mirror, exported to the DAC
+     - 94.30
+     - 174.96
+
+virna_startup, virna_mirror and virna_filter are not drawn yet, so the top cell virna has no layout and
+its pins are those of the schematic. Before each run above, ``signoff`` extracted the core and netgen
+matched it against its schematic. DRC was not run for this datasheet. The last recorded run of
+``signoff run signoff/virna_core.toml``, in CI at commit 12e4186, passed DRC (the KLayout deck and
+Magic's rules) and LVS.
+
+.. figure:: virna_core_layout.png
+
+   virna_core, wells, devices and the first two metals, drawn by layout/plot.py from
+   build/gds/virna_core.gds.
+
+Using VIRNA
+-----------
+
+Each sink draws its current into its pin and must be held between 0.4 V and vdd - 0.4 V. Every testbench
+holds the sinks from quiet DC sources referred to vss, two at 0.4 V and two at vdd - 0.4 V, and the
+figures assume such loads. A load node that moves with vdd couples the ripple into the sink current
+through the drain capacitance of the sink, about 0.31 nA for each fF at 50 mV and 1 MHz, on top of the
+rejection figure. An unused sink should be tied to a node inside the compliance range. A floating sink
+was not simulated.
+
+The trim pins are gates only, with 2.5 um2 of gate on each pin (the inverter and one steering pfet),
+and VIRNA has no internal pull on them. The host must drive every trim pin to vss or vdd and keep it
+there. A floating pin or a level between the rails leaves both devices of the inverter and of the
+steering pair conducting, so the code is undefined and the inverter draws current. The code may be changed during operation, with the settling caveat of
+the previous section.
+
+The figures assume vdd fed through 20 ohms with no decoupling capacitor outside the block. Inside,
+virna_filter places 0.8 pF of MIM from pg to vdd and 3.2 pF from ng to vss. Decoupling on vdd that keeps
+the supply from dipping is worthwhile, because a dip to 0.8 V is not detected and recovers slowly (see
+Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
+code 8, as if the loads hang on the same rail.
