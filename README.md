@@ -20,7 +20,12 @@ difference between the lvt and standard nfets. Four cascoded sinks deliver the s
 ```
 
 The design is described in doc/design.rst, the review of the plan in doc/design_review.rst, and the
-failures met on the way in doc/design_notes.rst.
+failures met on the way in doc/design_notes.rst. doc/datasheet.rst is the reference for a chip that
+integrates VIRNA.
+
+VIRNA has no clocked logic. The trim pins are static inputs into transistor-level inverters, so the
+logic checks of `signoff` print N/A with the reason given by `models.no_liberty` in the locked limits,
+and there is no OpenROAD flow to run.
 
 ## Ports
 
@@ -88,17 +93,19 @@ Two commands do all the work on a machine with the tools below:
 mismatch budget), and `python3 -m sizing.slope` prints the slope budget of the output under mismatch at
 the three corners beside 40 samples. `make crossings` runs the function, tc, line, startup and psrr
 benches at the crossings that CI leaves out (about 17 minutes) and writes build/crossings/table.md.
-`make layout-plot` redraws doc/virna_core_layout.png. spice/virna_mirror.spice is typed out by
+`make layout-plot` redraws doc/virna_core_layout.png, and `make datasheet-plots` reruns the tc, line,
+trim and startup benches at the three corners and redraws the datasheet's figures with doc/plots.py
+(about 3 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
 spice/virna_mirror.py.
 
 ## Tools
 
 The project needs ngspice, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with
-numpy, pytest and gdstk (requirements.txt) and the sign-off command `signoff`. `signoff` judges every row
-of the specification at the tt, ss_cold and ff_hot corners and with 40 fixed-seed mismatch samples, and
-for the drawn core also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list
-(signoff/pending), which `make test` and CI print.
+numpy, pytest, gdstk and matplotlib (requirements.txt) and the sign-off command `signoff`. `signoff`
+judges every row of the specification at the tt, ss_cold and ff_hot corners and with 40 fixed-seed
+mismatch samples, and for the drawn core also runs DRC, LVS and the extraction. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
+the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
 beside the shared documents, with an empty HOME, it took 432 s on 8 cores.
