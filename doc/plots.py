@@ -196,38 +196,31 @@ def sink_curves(path, sweep):
     return table[sweep], [table[name] * 1e9 for name in measure.SINKS]
 
 
-def plot_tc(output=os.path.join(DOC, "datasheet_tc.png")):
+def plot_sweep(bench, sweep, slope, label, title, xlabel, output):
     figure, axis = plt.subplots(figsize=(8.0, 4.0))
     for corner in CORNERS:
-        temperature, currents = sink_curves(record("tc", corner), "temp-sweep")
-        slope = max(measure.box_tc_ppm(temperature, current) for current in currents)
+        values, currents = sink_curves(record(bench, corner), sweep)
+        worst_slope = max(slope(values, current) for current in currents)
         for index, current in enumerate(currents):
-            axis.plot(temperature, current, color=COLOURS[corner],
-                      label=f"{corner}, {slope:.0f} ppm/C" if index == 0 else None)
-    axis.set_xlabel("temperature (C)")
+            axis.plot(values, current, color=COLOURS[corner],
+                      label=label.format(corner=corner, slope=worst_slope) if index == 0 else None)
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("sink current at code 8 (nA)")
-    axis.set_title("Sink current against temperature, four sinks a corner")
+    axis.set_title(title)
     axis.grid(alpha=0.3)
-    axis.legend(title="corner, worst box TC", loc="upper left", bbox_to_anchor=(1.02, 1.0))
+    axis.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
-    return save(figure, output, bench_note("tc", run_source("tc")))
+    return save(figure, output, bench_note(bench, run_source(bench)))
+
+
+def plot_tc(output=os.path.join(DOC, "datasheet_tc.png")):
+    return plot_sweep("tc", "temp-sweep", measure.box_tc_ppm, "{corner}, worst box TC {slope:.0f} ppm/C",
+                      "Sink current against temperature, four sinks a corner", "temperature (C)", output)
 
 
 def plot_line(output=os.path.join(DOC, "datasheet_line.png")):
-    figure, axis = plt.subplots(figsize=(8.0, 4.0))
-    for corner in CORNERS:
-        supply, currents = sink_curves(record("line", corner), "v-sweep")
-        slope = max(measure.line_pct_per_v(supply, current) for current in currents)
-        for index, current in enumerate(currents):
-            axis.plot(supply, current, color=COLOURS[corner],
-                      label=f"{corner}, {slope:.2f} %/V" if index == 0 else None)
-    axis.set_xlabel("supply (V)")
-    axis.set_ylabel("sink current at code 8 (nA)")
-    axis.set_title("Sink current against supply, four sinks a corner")
-    axis.grid(alpha=0.3)
-    axis.legend(title="corner, worst line sensitivity", loc="upper left", bbox_to_anchor=(1.02, 1.0))
-    figure.tight_layout()
-    return save(figure, output, bench_note("line", run_source("line")))
+    return plot_sweep("line", "v-sweep", measure.line_pct_per_v, "{corner}, worst {slope:.2f} %/V",
+                      "Sink current against supply, four sinks a corner", "supply (V)", output)
 
 
 def trim_transfer(path, step, first):
