@@ -51,8 +51,8 @@ layout:
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/virna_core.gds doc/virna_core_layout.png
 
-# datasheet figures from fresh runs of tc, line, trim and startup
-datasheet-plots: layout
+# datasheet figures from fresh runs of tc, line, trim and startup, and from the model report
+datasheet-plots: model-report
 	$(PYTHON) doc/plots.py
 
 check:
@@ -76,3 +76,5 @@ model-report: layout
 	$(PYTHON) -m sizing.slope --seeds 0
 	signoff sim $(CONFIG) model -j 2
 	$(PYTHON) -m model.report build/signoff/virna.sim.model/spec/model
+	@echo "$$(git rev-parse --short=7 HEAD)$$(git status --porcelain -- spice bench model signoff layout | grep -q . \
+	  && echo ' with uncommitted changes')" > build/model/source.txt

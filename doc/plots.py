@@ -379,10 +379,22 @@ def mismatch_histogram(paths, commit, output=os.path.join(DOC, "datasheet_mismat
     return save(figure, output, f"model CSVs at commit {commit} (model, mismatch samples)")
 
 
+def plot_model(folder=os.path.join(ROOT, "build", "model")):
+    # make model-report writes one folder a corner and the commit it ran on
+    stamp = os.path.join(folder, "source.txt")
+    if not os.path.isfile(stamp):
+        raise PlotError(f"{stamp}: no model report, run make model-report first")
+    with open(stamp) as handle:
+        commit = handle.read().strip()
+    model_overlay({corner: os.path.join(folder, corner, "curve.csv") for corner in CORNERS}, commit)
+    mismatch_histogram({corner: os.path.join(folder, corner, "mismatch.csv") for corner in CORNERS}, commit)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet figures from signoff sim runs")
     parser.add_argument("--reuse", action="store_true", help="plot the runs that this script made last")
     options = parser.parse_args(argv)
+    plot_model()
     if not options.reuse:
         for bench in BENCHES:
             run_bench(bench)

@@ -184,8 +184,8 @@ def corner_report(name, runs, budgets, out):
     _, gains, sigmas = read_budget(Path(budgets) / f"budget_{name}.csv")
     unit_gain, sink_gain = mirror_gains(corner, results["core"])
     rows = samples(params, gains, sigmas, unit_gain, sink_gain)
-    write_rows(folder / "mismatch.csv", ["sample", "tc_ppm", "trim_err_pct", "code"],
-               [(index, f"{tc:.2f}", f"{trim:.3f}", code) for index, tc, trim, code in rows])
+    write_rows(folder / "mismatch.csv", ["sample", "tc_ppm", "trim_err_pct"],
+               [(index, f"{tc:.2f}", f"{trim:.3f}") for index, tc, trim, _ in rows])
 
     current = float(np.interp(temp_c, results["whole"]["temp"], model["i0"]))
     frequency, density, terms, noise_pct = noise(corner, results["core"], current)
