@@ -487,9 +487,72 @@ and is read 4 us before the next code is applied.
 Model figures
 -------------
 
-This section will hold two figures from the Python model of the errors, its current against temperature
-over the transistors' I(T) at the three corners, and its distributions of the temperature coefficient
-and of the error after trim over 300 mismatch samples.
+The Python model of the errors (doc/design.rst, section Model of errors and noise) follows equations (1)
+to (8) of the reference and takes its parameters from the core and the mirror simulated alone at each
+corner. The bench ``model`` compares it with the whole circuit from 0 to 70 C and holds it within 3 %.
+The figures of this section were made by ``make model-report`` at commit 52f0203 (extracted core, other
+blocks schematic) and are model figures, except the transistor curves of the first plot.
+
+.. figure:: datasheet_model.png
+
+   Sink current against temperature at code 8, transistors and model, and their difference. Model
+   report at 52f0203.
+
+The model draws 300 mismatch samples at each corner (seed 7). Each core group moves ln I by its gain,
+measured by threshold steps of the whole circuit at 0, 27 and 70 C (``python3 -m sizing.slope``, schematic
+of the core), times a normal draw of its threshold sigma. The DAC units and the sinks draw their own
+offsets from the kit's mismatch expression, with gains from the operating point of the mirror. Each
+sample's box TC is taken at code 8, and its error after trim at the code best for its worst sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Box TC, median of 300 samples
+     - 269 ppm/C
+     - 265 ppm/C
+     - 288 ppm/C
+   * - Box TC, worst of 300 samples
+     - 466 ppm/C
+     - 451 ppm/C
+     - 511 ppm/C
+   * - Samples over 500 ppm/C
+     - 0
+     - 0
+     - 1
+   * - Error after trim, worst of 300 samples
+     - 4.26 %
+     - 4.23 %
+     - 4.29 %
+   * - Sigma of a DAC unit, of a sink
+     - 2.26 %, 0.54 %
+     - 2.46 %, 0.62 %
+     - 2.04 %, 0.42 %
+   * - Noise, 1 Hz to 10 kHz
+     - 0.130 % rms
+     - 0.129 % rms
+     - 0.129 % rms
+   * - Line sensitivity, 1.6 to 2.0 V
+     - 0.46 %/V
+     - 0.52 %/V
+     - 0.39 %/V
+   * - Rejection at 1 MHz
+     - 49 dB
+     - 45 dB
+     - 53 dB
+
+The specification holds the mismatch samples at typical only. The model's noise is flicker noise
+almost entirely, and it reads about 20 % under the .noise of the whole circuit (0.153 to 0.159 % rms),
+which also counts the start-up block and the filter.
+
+.. figure:: datasheet_mismatch.png
+
+   Box TC and error after trim over 300 mismatch samples of the model at each corner. Model report at
+   52f0203.
 
 Layout
 ------
