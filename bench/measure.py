@@ -5,7 +5,11 @@ import sys
 import numpy as np
 
 TARGET_NA = 20.0
+RANGE_NA = 100.0
 SINKS = ("i0", "i1", "i2", "i3")
+
+# trim codes of the two runs of the range change bench
+CHANGE_CODES = {"mid": 8, "zero": 0}
 
 
 class MeasureError(RuntimeError):
@@ -44,8 +48,8 @@ def sink_table(path):
 
 # figures
 
-def error_pct(current_na):
-    return abs(current_na - TARGET_NA) / TARGET_NA * 100.0
+def error_pct(current_na, target_na=TARGET_NA):
+    return abs(current_na - target_na) / target_na * 100.0
 
 
 def final_currents(table):
@@ -144,6 +148,31 @@ def settle_us(time, currents, event, reference=600e-6, hold=1.2e-3, band=0.05):
     return settled
 
 
+def sink_na(range_na, code):
+    return range_na * (7 + code) / 15
+
+
+def change_settle_us(time, currents, event, end, expected, band=0.05, margin=0.3):
+    # each sink's final current is its value at end; the run fails, and reads as the whole window,
+    # unless that value lies within margin of expected
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= event < end <= time[-1]:
+        raise MeasureError(f"record from {time[0] * 1e6:.1f} to {time[-1] * 1e6:.1f} us does not hold "
+                           f"the window {event * 1e6:.1f} to {end * 1e6:.1f} us")
+    length = (end - event) * 1e6
+    window = (time > event) & (time <= end)
+    settled = 0.0
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        final = float(np.interp(end, time, current))
+        if abs(final - expected) > margin * expected:
+            return length
+        outside = window & (np.abs(current - final) > band * final)
+        if np.any(outside):
+            settled = max(settled, (time[outside][-1] - event) * 1e6)
+    return settled
+
+
 def peak_ratio(time, currents, event, reference=600e-6):
     # largest sink current after the event against the same sink's value at event + reference
     time = np.asarray(time, dtype=float)
@@ -212,6 +241,49 @@ def bench_function(folder):
         for current in final_currents(sink_table(os.path.join(folder, name))):
             print(f"iout_na = {current:.4f}")
             print(f"err_pct = {error_pct(current):.4f}")
+
+
+def bench_range_function(folder):
+    first = read_table(os.path.join(folder, "range_function_a.txt"), ("idd",) + SINKS)
+    second = sink_table(os.path.join(folder, "range_function_b.txt"))
+    for table in (first, second):
+        for current in final_currents(table):
+            print(f"iout_na = {current:.4f}")
+    total = first["idd"][-1] + sum(first[name][-1] for name in SINKS)
+    print(f"idd_na = {total * 1e9:.3f}")
+
+
+def bench_range_change(folder, up, down):
+    # 20 to 100 nA at up and back at down; each window ends at the next change or at the end of the record
+    for label, code in CHANGE_CODES.items():
+        table = sink_table(os.path.join(folder, f"range_change_{label}.txt"))
+        currents = [table[name] for name in SINKS]
+        end = table["time"][-1]
+        high = sink_na(RANGE_NA, code) * 1e-9
+        low = sink_na(TARGET_NA, code) * 1e-9
+        print(f"up_us = {change_settle_us(table['time'], currents, up, down, high):.2f}")
+        print(f"down_us = {change_settle_us(table['time'], currents, down, end, low):.2f}")
+
+
+def bench_range_ng(folder, margin=0.3):
+    # the operating point must carry each range's mid-trim current, or the impedance is not that of ng
+    for range_na in (20, 100):
+        table = read_table(os.path.join(folder, f"range_ng_{range_na}.txt"), ("frequency", "z", "idc"))
+        current = table["idc"][0] * 1e9
+        if abs(current - range_na) > margin * range_na:
+            raise MeasureError(f"operating point of the {range_na} nA range carries {current:.3g} nA in a sink")
+        print(f"tau_{range_na}na_us = {pole_tau_us(table['frequency'], table['z']):.2f}")
+
+
+def bench_range_idle(folder, window=200e-6):
+    # currents of the idle range devices from the end of the transient: the range stacks of each sink,
+    # the range diode stacks with the open ng switch, and the open pg switch
+    sinks = [f"leak{sink}" for sink in range(4)]
+    table = read_table(os.path.join(folder, "range_idle.txt"), sinks + ["leakn", "leakp"])
+    for name in sinks:
+        print(f"leak_fa = {window_mean(table['time'], table[name], window) * 1e15:.2f}")
+    print(f"ng_leak_fa = {window_mean(table['time'], table['leakn'], window) * 1e15:.2f}")
+    print(f"pg_leak_fa = {window_mean(table['time'], table['leakp'], window) * 1e15:.2f}")
 
 
 def bench_tc(folder):
@@ -309,6 +381,14 @@ def main(argv):
         bench_loop(folder)
     elif bench == "core":
         bench_core(folder)
+    elif bench == "range_function":
+        bench_range_function(folder)
+    elif bench == "range_change":
+        bench_range_change(folder, float(argv[2]), float(argv[3]))
+    elif bench == "range_ng":
+        bench_range_ng(folder)
+    elif bench == "range_idle":
+        bench_range_idle(folder)
     else:
         raise SystemExit(f"measure.py: unknown bench {bench}")
 

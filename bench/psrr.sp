@@ -7,12 +7,13 @@ VIRNA supply rejection testbench
 vsup sup ripple dc {vdd}
 vripple ripple 0 dc 0 sin(0 0.05 1meg 5u)
 rgrid sup vdd 20
-xdut vdd 0 trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3 virna
+xdut vdd 0 trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3 virna
 
 rt0 trim0 0 1k
 rt1 trim1 0 1k
 rt2 trim2 0 1k
 rt3 trim3 sup 1k
+rrange range 0 1k
 
 * the sink sources never carry the ripple
 vs0 isink0 0 dc 0.4

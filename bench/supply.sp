@@ -3,12 +3,13 @@ VIRNA supply current testbench
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rgrid sup vdd 20
-xdut vdd 0 trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3 virna
+xdut vdd 0 trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3 virna
 
 rt0 trim0 0 1k
 rt1 trim1 0 1k
 rt2 trim2 0 1k
 rt3 trim3 sup 1k
+rrange range 0 1k
 
 vs0 isink0 0 dc 0.4
 vs1 isink1 0 dc 0.4

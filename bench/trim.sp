@@ -5,7 +5,7 @@ VIRNA trim search testbench
 
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rgrid sup vdd 20
-xdut vdd 0 trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3 virna
+xdut vdd 0 trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3 virna
 
 * codes 0 to 15, one per step from the end of the power-up; code k reads at the end of its step
 vt0 drive0 0 pulse(0 {vdd} {first+step} {edge} {edge} {step-edge} {2*step})
@@ -16,6 +16,7 @@ rt0 trim0 drive0 1k
 rt1 trim1 drive1 1k
 rt2 trim2 drive2 1k
 rt3 trim3 drive3 1k
+rrange range 0 1k
 
 vs0 isink0 0 dc 0.4
 vs1 isink1 0 dc 0.4

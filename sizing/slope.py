@@ -24,7 +24,7 @@ SPICE = REPOSITORY / "spice"
 BUILD = SWEEP_BUILD / "slope"
 TOP = "virna"
 CORE_CELL = "virna_core"
-PORTS = ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "isink0", "isink1", "isink2", "isink3")
+PORTS = ("vdd", "vss", "trim0", "trim1", "trim2", "trim3", "range", "isink0", "isink1", "isink2", "isink3")
 INSTANCE = "xdut"
 MID_CODE = 8
 COMPLIANCE = 0.4
@@ -107,7 +107,8 @@ def testbench(corner):
     trims = [f"rt{bit} trim{bit} {'sup' if MID_CODE >> bit & 1 else '0'} 1k" for bit in range(4)]
     sinks = [f"vs{index} isink{index} 0 {COMPLIANCE if index < 2 else corner.supply - COMPLIANCE:g}" for index in range(4)]
     return [f"vsup sup 0 {corner.supply:g}", "rgrid sup vdd 20",
-            f"{INSTANCE} {' '.join('0' if port == 'vss' else port for port in PORTS)} {TOP}", *trims, *sinks]
+            f"{INSTANCE} {' '.join('0' if port == 'vss' else port for port in PORTS)} {TOP}", *trims,
+            "rrange range 0 1k", *sinks]
 
 
 def head(title, header_path, corner, top, temp_c, nodeset=None, extra=()):

@@ -168,7 +168,7 @@ def test_decks_hold_the_bench_and_the_steps(tmp_path):
     transistors, groups = top_groups()
     corner = circuit.Corner("ss_cold", "ss", 1.6, 0)
     bench = slope.testbench(corner)
-    assert "rt3 trim3 sup 1k" in bench and "rt0 trim0 0 1k" in bench
+    assert "rt3 trim3 sup 1k" in bench and "rt0 trim0 0 1k" in bench and "rrange range 0 1k" in bench
     assert "vs0 isink0 0 0.4" in bench and "vs3 isink3 0 1.2" in bench
 
     cases = circuit.gain_cases([groups["M4"]])

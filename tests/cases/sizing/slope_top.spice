@@ -11,7 +11,7 @@ xsmall vdd vss out bias small
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends filter
 
-.subckt virna vdd vss trim0 trim1 trim2 trim3 isink0 isink1 isink2 isink3
+.subckt virna vdd vss trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3
 xcore vdd vss isink0 bias virna_core
 xfilter vdd vss isink0 filter
 .ends virna
