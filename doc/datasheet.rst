@@ -52,6 +52,11 @@ Ports
      - static CMOS input
      - Trim code k, trim3 the MSB. Each sink carries 20 nA x (7 + k)/15 at nominal
      - vss or vdd, no internal pull
+   * - range
+     - static CMOS input
+     - Low selects the 20 nA range, high the 100 nA range, in which each sink carries
+       100 nA x (7 + k)/15
+     - vss or vdd, no internal pull
    * - isink0 .. isink3
      - current sink
      - Output current drawn into the pin, nominal 20 nA at k = 8
@@ -229,13 +234,13 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - at most 0.65
      - corners (loop)
    * - Model against transistors, 0 to 70 C
-     -
-     -
-     -
+     - 0.066
+     - 0.087
+     - 0.093
      -
      - %
      - at most 3
-     - not built
+     - CI at 3efe49d
 
 The chosen code is 8 at tt and ff_hot and 9
 at ss_cold, and the 40 mismatch samples chose codes 6 to 11. The 40 samples of the temperature
@@ -483,6 +488,64 @@ A change of trim code is a mode change without a row. The DAC units are steered 
 vss and never switch off, so a code change does not disturb pg through their gate charge. The settling
 after a code change was not measured on its own. In the trim testbench every code has 200 us to settle
 and is read 4 us before the next code is applied.
+
+100 nA range
+------------
+
+With range high, each sink carries 100 nA x (7 + k)/15. The core and the start-up block are the same in
+both ranges, and the ratio changes by five in the mirror alone, where range fingers on a gate line of
+their own (pgr) and range stacks on another (ngr) are joined to pg and ng by switches. pgr is first
+pulled down to the level of pg, and the lines are joined once a replica of the range fingers carries
+four fifths of the reference. In the 20 nA range pgr is held at vdd and ngr at vss, so the range devices
+draw no current. A change of range is a mode change, and the sinks settle within 5 % of their new
+current in the times below. The figures come from the CI run at 3efe49d (extracted core, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter, 100 nA range
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Sink current at code 8, untrimmed
+     - 97.8 nA
+     - 94.2 nA
+     - 103.5 nA
+     - 70 to 140 nA
+   * - Temperature coefficient, box, 0 to 70 C
+     - 225 ppm/C
+     - 221 ppm/C
+     - 268 ppm/C
+     - at most 500 ppm/C
+   * - Line sensitivity, 1.6 to 2.0 V
+     - 0.49 %/V
+     - 0.56 %/V
+     - 0.41 %/V
+     - at most 1 %/V
+   * - Settling after a change to 100 nA, code 8 and code 0
+     - 98 us
+     - 94 us
+     - 101 us
+     - at most 200 us
+   * - Settling after a change to 20 nA, code 8 and code 0
+     - 72 us
+     - 79 us
+     - 57 us
+     - at most 200 us
+   * - Total supply current, sinks included
+     - 849 nA
+     - 811 nA
+     - 905 nA
+     -
+
+The range devices are present in every figure of this datasheet that came from CI at 3efe49d. The
+electrical table above and the plots were made before they were added (runs at b684944 and 53680d1).
+In the CI run with them, supply rejection read 41.4 dB at tt and 40.2 dB at ss_cold (46.3 and 42.2 dB
+before), and the recovery from the bias loop's zero state read 206 us at ff_hot (183 us before), over
+its 200 us. README.md gives every row of that run.
 
 Model figures
 -------------

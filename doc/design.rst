@@ -124,6 +124,99 @@ cell is 26455 um2, and doc/virna_core_layout.png shows it.
 
 .. image:: virna_core_layout.png
 
+The 100 nA range
+----------------
+
+The pin range (a static CMOS input like the trim pins) selects a second range in which each sink
+carries 100 nA x (7 + k)/15. The core and the start-up block are those of the 20 nA range, and the
+ratio changes in virna_mirror alone, by exactly five and at the current density of the 20 nA devices
+on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - Range fingers
+     - four w=1 l=20 fingers on pgr for each DAC unit, in groups that follow the fixed units and the
+       trim bits, each group under one cascode on pc and a steering pair
+     - 4 x (7 + k) more units into ng in the 100 nA range; steered to vss while pgr is not joined
+   * - Range stacks
+     - one w=2 l=5x10 stack on ngr beside the three diode stacks, and two in each sink
+     - the W/L of four unit stacks on a quarter of their gate area, so the diode to sink ratio stays
+       two thirds and joining ngr moves a quarter of the charge (review case W2)
+   * - Gate line switches
+     - pgr to pg by a transmission gate and held at vdd otherwise; ngr to ng by an nfet and held at
+       vss otherwise
+     - idle range devices are cut at the gate and load neither pg nor ng (W1, W3)
+   * - Pre-charge of pgr
+     - a replica of four pgr fingers against four pg fingers drives a tapered kick on pgr, and a flag
+       joins the lines once the pgr fingers carry four fifths of the reference
+     - joining pgr at vdd at once lifted pg by 0.45 V and switched the sinks off
+   * - Cascodes and steering
+     - diode cascode w=30, sink cascodes w=20, steering pairs w=4 l=0.5
+     - keep the cascodes and switches in saturation at five times the current
+
+Every bench of the 20 nA range ties range to vss through 1 kOhm. The rows of the 100 nA range are the
+project's own: range_function (70 to 140 nA at mid trim, both compliance ends), range_tc (at most
+500 ppm/C), range_line (at most 1 %/V) and range_up and range_down, the time after a change of the
+range pin (1 us edge through 1 kOhm) until every sink stays within 5 % of its final current, at mid
+trim and at code 0, at most 200 us. The supply current in the 100 nA range, the settling time constant
+of ng in each range and the leakage of the idle range devices at 70 C are printed without a bar.
+
+The CI run at commit 3efe49d (``signoff run signoff/virna.toml``, extracted core, other blocks
+schematic) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sink current at mid trim, 100 nA range
+     - 97.8 nA
+     - 94.2 nA
+     - 103.5 nA
+   * - Temperature coefficient, 100 nA range
+     - 225 ppm/C
+     - 221 ppm/C
+     - 268 ppm/C
+   * - Line sensitivity, 100 nA range
+     - 0.49 %/V
+     - 0.56 %/V
+     - 0.41 %/V
+   * - Settling after 20 to 100 nA, worst of code 8 and code 0
+     - 98 us
+     - 94 us
+     - 101 us
+   * - Settling after 100 to 20 nA, worst of code 8 and code 0
+     - 72 us
+     - 79 us
+     - 57 us
+   * - Supply current, 100 nA range, sinks included
+     - 849 nA
+     - 811 nA
+     - 905 nA
+   * - Settling time constant of ng, 20 nA and 100 nA range
+     - 19.5 and 6.3 us
+     - 20.1 and 6.3 us
+     - 19.2 and 6.4 us
+   * - Idle range stacks into a sink at 70 C, 20 nA range
+     - 30 fA
+     - 10 fA
+     - 76 fA
+   * - Idle range diode stacks and the open ng switch at 70 C
+     - 408 fA
+     - 227 fA
+     - 719 fA
+
+The rows of the 20 nA range were run with the range devices present in the same CI run. All that were
+met before stay met, but two figures moved. Supply rejection fell from 46.3 to 41.4 dB at tt and from
+42.2 to 40.2 dB at ss_cold, and startup_zero_bias at ff_hot rose from 183 to 206 us, over its 200 us,
+a row that already missed at ss_cold and stands on the pending list.
+
 Model of errors and noise
 -------------------------
 

@@ -236,3 +236,16 @@ missed the transistors by 0.86 % and read a box TC of 37 ppm/C against their 228
 I(T) comes from M5 in moderate inversion. The model now reads V_B - V_P from the core's nodes and eta(T)
 of M5 from a gate step at every temperature, and fits only the prefactor and the threshold line of M5
 in (5). It meets the transistors within 0.1 % at the three corners and follows their TC within 15 ppm/C.
+
+The 100 nA range
+----------------
+
+Joining pgr to pg while pgr sat at vdd lifted pg by 0.45 V and switched the sinks off, so pgr is
+first pulled down by a tapered kick and joined once a replica of its fingers carries four fifths of
+the reference. Steering the range fingers into ng before the join lifted the sinks to more than twice
+their current after a change back, because the channel charge of the fingers was released into ng,
+so they are steered to vss until the join. Both came from transients of a range change while the
+range was designed, and those runs are not recorded. With the range devices present, the CI run at 3efe49d read startup_zero_bias at ff_hot at
+206 us, against 183 us without them (CI at 6d9daaa), and supply rejection at tt at 41.4 dB against
+46.3 dB. The recovery from the bias loop's zero state at ff_hot was not mended, and the row stays
+listed with the ss_cold miss.

@@ -183,3 +183,43 @@ stated, and no requirement was eased. The figures in the last two columns are fr
      - Every gain is a threshold step of the whole circuit at 0 and 70 C at each corner, and the budget
        is printed beside 40 samples (143 against 159 ppm/C at tt on the schematic).
      - ``python3 -m sizing.slope``; row tc_mismatch
+
+The 100 nA range
+----------------
+
+The section of the plan on the 100 nA range was read by hand by one reviewer who had no part in it,
+and the plan was changed as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 30 24
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Run that covers it
+   * - W1
+     - serious
+     - Idle range stacks with their gates on ng add their channel capacitance, about 85 pF against
+       15 pF, and a settling time constant near 170 us, so the 20 nA range misses the start-up row.
+     - The range devices sit on gate lines of their own (pgr, ngr), held at vdd and vss in the 20 nA
+       range and joined to pg and ng by switches in the 100 nA range. The ng time constant is printed
+       for each range, about 20 us in the 20 nA range.
+     - range_ng_tau_20 and range_ng_tau_100 (printed); startup in the 20 nA range
+   * - W2
+     - serious
+     - A change from 100 nA to 20 nA moves 2.8 pC from ng and takes about 410 us to settle.
+     - The added current of a sink comes from two w=2 l=5x10 stacks, the W/L of eight unit stacks on a
+       quarter of their gate area, and the diode side has one such stack beside each unit stack. The
+       range fingers are steered to vss until pgr is joined, and pgr is pre-charged to pg by a tapered
+       kick before the join.
+     - rows range_up and range_down at every corner, at code 8 and code 0
+   * - W3
+     - moderate
+     - An idle branch cut at its lvt cascode gate leaks about 0.2 nA a cascode at 70 C, about
+       500 ppm/C on the 20 nA range.
+     - Idle range stacks are nfet_01v8 cut at their gates (ngr at vss), and the cascodes are shared
+       with the 20 nA devices. The idle leakage into a sink at 70 C is printed, tens of fA.
+     - range_leakage, range_ng_leakage and range_pg_leakage (printed); tc and tc_mismatch in the
+       20 nA range with the range devices present

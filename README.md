@@ -33,53 +33,66 @@ and there is no OpenROAD flow to run.
 |---|---|---|
 | vdd, vss | supply | 1.6 to 2.0 V |
 | trim0 .. trim3 | static CMOS input | code k, trim3 the MSB, driven from the rails by the host |
-| isink0 .. isink3 | current sink | 20 nA x (7 + k) / 15 at 20 nA nominal, from 0.4 V to vdd - 0.4 V |
+| range | static CMOS input | low: 20 nA range; high: 100 nA range |
+| isink0 .. isink3 | current sink | 20 nA x (7 + k) / 15 (100 nA x (7 + k) / 15 with range high), from 0.4 V to vdd - 0.4 V |
 
 ## Results
 
 Every figure below comes from `signoff run signoff/virna.toml` in the run of `.ci/run` on a clean clone
-at commit 12e4186. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
+at commit 3efe49d. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
 start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists with
 junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
-compliance ends.
+compliance ends. The rows up to the model are those of the specification, in the 20 nA range with the
+range devices present.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical: error at mid trim, untrimmed | at most 5 % | 2.08 % | | | met |
-| function_corners: sink current at mid trim | 14 to 28 nA | 19.58 nA | 18.88 nA | 20.73 nA | met |
-| function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 19.81 nA | 18.92 nA | 20.70 nA | met |
-| tc: box method, 0 to 70 C | at most 500 ppm/C | 228 | 220 | 271 | met |
-| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 424 (worst sample) | | | met |
+| function_typical: error at mid trim, untrimmed | at most 5 % | 2.06 % | | | met |
+| function_corners: sink current at mid trim | 14 to 28 nA | 19.59 nA | 18.88 nA | 20.73 nA | met |
+| function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 19.82 nA | 18.92 nA | 20.69 nA | met |
+| tc: box method, 0 to 70 C | at most 500 ppm/C | 228 | 221 | 271 | met |
+| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 420 (worst sample) | | | met |
 | tc_typical (stretch) | at most 300 ppm/C | 228 | | | met |
-| trim: error at the chosen code | at most 5 % | 2.08 % | 0.62 % | 2.65 % | met |
-| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.54 % (worst sample) | | | met |
-| line: 1.6 to 2.0 V | at most 1 %/V | 0.54 | 0.62 | 0.46 | met |
-| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 46.3 | 42.2 | 50.0 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 82 us | 382 us | 159 us | pending |
+| trim: error at the chosen code | at most 5 % | 2.06 % | 0.60 % | 2.64 % | met |
+| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.99 % (worst sample) | | | met |
+| line: 1.6 to 2.0 V | at most 1 %/V | 0.52 | 0.60 | 0.45 | met |
+| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 41.4 | 40.2 | 44.0 | met |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 73 us | 359 us | 152 us | pending |
 | startup_current: start-up block once settled | at most 1 nA | 0.36 | 0.25 | 0.52 | met |
-| supply: total at mid trim, sinks included | at most 400 nA | 347 nA | | | met |
+| supply: total at mid trim, sinks included | at most 400 nA | 348 nA | | | met |
 | noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.158 % | 0.159 % | 0.153 % | met |
+| model: model against transistors, 0 to 70 C | at most 3 % | 0.087 % | 0.093 % | 0.066 % | met |
 | loop_return_ratio: bias loop at vb | at most 0.65 | 0.637 | 0.649 | 0.622 | met |
-| startup_zero_bias: from the bias loop's zero state | at most 200 us | 116 us | fails the 0.5 % drift rule | 183 us | pending |
-| startup_zero_source: from the source loop's zero state | at most 200 us | 75 us | 99 us | 86 us | met |
-| startup_zero_both: from both zero states | at most 200 us | 110 us | fails the drift rule | 178 us | pending |
-| startup_dip: after 50 us at 0.8 V | at most 200 us | 389 us | fails the drift rule | 357 us | pending |
-| model: model against transistors | at most 3 % | | | | not built |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 143 us | fails the 0.5 % drift rule | 206 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 81 us | 95 us | 87 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 108 us | fails the drift rule | 180 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 388 us | fails the drift rule | 355 us | pending |
+| range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.5 nA | met |
+| range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 268 | met |
+| range_line: 100 nA range | at most 1 %/V | 0.49 | 0.56 | 0.41 | met |
+| range_up: settling after 20 to 100 nA, codes 8 and 0 | at most 200 us | 98 us | 94 us | 101 us | met |
+| range_down: settling after 100 to 20 nA, codes 8 and 0 | at most 200 us | 72 us | 79 us | 57 us | met |
+
+The range rows are the project's own. The same run prints the supply current in the 100 nA range (849,
+811 and 905 nA), the settling time constant of ng (19 to 20 us in the 20 nA range, 6.3 to 6.4 us in the
+100 nA range) and the leakage of the idle range stacks into a sink at 70 C (10 to 76 fA). The model is
+fitted to the core and the mirror simulated alone at each corner and compared with the whole circuit
+(doc/design.rst, section Model of errors and noise). Its planted fault, a dead detector in the start-up
+block with its source on vss, is caught by the model row at ff_hot (24.7 %).
 
 The drawn core passes `signoff run signoff/virna_core.toml` in the same CI run: DRC (KLayout deck and
 Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own current through one
-finger of its pg mirror, at 228, 227 and 275 ppm/C (extracted layout). The loop bench also prints the
-closed-loop time constant of the bias loop, 67 to 77 us (design target 35 us). The startup bench prints
-the peak sink current over the final current, 1.25 at tt, 1.0 at ss_cold and 3.4 at ff_hot (design
-target 2), and the bias loop's current at the last release of the kick, 23 to 34 % of its final value.
-The flag also toggles while the supply ramps, and those early releases read near 0 %.
+finger of its pg mirror (extracted layout). The loop bench also prints the closed-loop time constant of
+the bias loop, 67 to 77 us (design target 35 us), and the startup bench the peak sink current over the
+final current, 1.07 at tt, 1.00 at ss_cold and 2.63 at ff_hot against the design target of 2.
 
 The start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold of its
-inverter at 1.6 V, and the dip is not yet detected at all. They stand on the pending list, and
-doc/design_notes.rst records the attempts.
+inverter at 1.6 V, and the dip is not yet detected at all. startup_zero_bias also misses at ff_hot by
+6 us since the range devices were added. These rows stand on the pending list, and doc/design_notes.rst
+records the attempts.
 
-The whole CI run took 432 s on 8 cores and ends in SIGNOFF OPEN for virna, with every failing item on
-the pending list, and SIGNOFF PASS for virna_core.
+The whole CI run took 1117 s on 8 cores while other simulations shared the machine, and ends in SIGNOFF
+OPEN for virna, with every failing item on the pending list, and SIGNOFF PASS for virna_core.
 
 ## Use
 
@@ -95,7 +108,8 @@ the three corners beside 40 samples. `make crossings` runs the function, tc, lin
 benches at the crossings that CI leaves out (about 17 minutes) and writes build/crossings/table.md.
 `make layout-plot` redraws doc/virna_core_layout.png, and `make datasheet-plots` reruns the tc, line,
 trim and startup benches at the three corners and redraws the datasheet's figures with doc/plots.py
-(about 3 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
+(about 6 minutes with the model report, not part of `make test`). `make model-report` runs the model's
+mismatch samples (300 at each corner) and noise into build/model/. spice/virna_mirror.spice is typed out by
 spice/virna_mirror.py.
 
 ## Tools
@@ -108,4 +122,4 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 432 s on 8 cores.
+beside the shared documents, with an empty HOME, it took 1117 s on 8 cores at 3efe49d.
