@@ -228,6 +228,19 @@ def pole_tau_us(frequency, magnitude):
     return 1e6 / (2 * math.pi * corner)
 
 
+def sink_gain(table, sink):
+    # d ln I_sink / d ln I_B from the first point of an ac sweep, each change over its own dc current
+    relative = []
+    for name in ("ib", sink):
+        current = table[f"{name}_dc"][0]
+        if abs(current) < 1e-9:
+            raise MeasureError(f"{name} carries {current * 1e9:.3g} nA, so the loops are off")
+        relative.append(table[name][0] / current)
+    if relative[0] == 0:
+        raise MeasureError("the test current does not move I_B")
+    return relative[1] / relative[0]
+
+
 def best_code(readings):
     worst = [max(error_pct(value) for value in row) for row in readings]
     code = int(np.argmin(worst))
@@ -344,11 +357,28 @@ def bench_noise(folder):
 
 
 def bench_loop(folder):
-    for node, label in (("vb", ""), ("ns", "source_")):
-        closed = read_table(os.path.join(folder, f"loop_{node}_closed.txt"), ("frequency", "z"))
-        opened = read_table(os.path.join(folder, f"loop_{node}_open.txt"), ("frequency", "z"))
+    def impedance(name):
+        return read_table(os.path.join(folder, f"loop_{name}.txt"), ("frequency", "z"))
+
+    def loop(node, label):
+        closed = impedance(f"{node}_closed")
+        opened = impedance(f"{node}_open")
         print(f"{label}return_ratio = {return_ratio(closed['z'][0], opened['z'][0]):.4f}")
         print(f"{label}tau_us = {pole_tau_us(closed['frequency'], closed['z']):.2f}")
+
+    loop("vb", "")
+
+    # pb with vb held, vb with pb held, pc with both loops running
+    for node, name in (("pb", "pb_open"), ("vb", "vb_open"), ("pc", "pc_closed")):
+        table = impedance(name)
+        print(f"tau_{node}_us = {pole_tau_us(table['frequency'], table['z']):.2f}")
+
+    columns = ("frequency", "ib", "ib_dc") + SINKS + tuple(f"{name}_dc" for name in SINKS)
+    sinks = read_table(os.path.join(folder, "loop_sinks.txt"), columns)
+    for name in SINKS:
+        print(f"sink_gain = {sink_gain(sinks, name):.3f}")
+
+    loop("ns", "source_")
 
 
 def bench_core(folder):

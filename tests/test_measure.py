@@ -266,21 +266,86 @@ def test_pole_of_a_single_pole_impedance():
         measure.pole_tau_us(frequency, np.full_like(frequency, 1e7))
 
 
+def sink_records(ib=(0.8, 40e-9), sinks=((-1.08, -20e-9),) * 4):
+    names = ("ib",) + measure.SINKS
+    values = (ib,) + tuple(sinks)
+    table = {"frequency": np.array([0.01, 0.1])}
+    for name, (change, current) in zip(names, values):
+        table[name] = np.array([change, change * 0.9])
+        table[f"{name}_dc"] = np.array([current, current])
+    return table
+
+
+def test_sink_gain_over_the_change_of_i_b():
+    sinks = ((-1.08, -20e-9), (1.08, -20e-9), (-2.16, -20e-9), (0.54, 10e-9))
+    table = sink_records(sinks=sinks)
+    gains = [measure.sink_gain(table, name) for name in measure.SINKS]
+    assert gains == pytest.approx([2.7, -2.7, 5.4, 2.7])
+
+
+def test_sink_gain_needs_running_loops():
+    with pytest.raises(measure.MeasureError):
+        measure.sink_gain(sink_records(ib=(0.8, 0.0)), "i0")
+    with pytest.raises(measure.MeasureError):
+        measure.sink_gain(sink_records(sinks=((-1.08, 1e-12),) * 4), "i0")
+    with pytest.raises(measure.MeasureError):
+        measure.sink_gain(sink_records(ib=(0.0, 40e-9)), "i0")
+
+
+def write_loop_records(folder, frequency):
+    def pole(z0, tau):
+        return [z0 / np.sqrt(1 + (2 * np.pi * frequency * tau) ** 2)]
+
+    for name, z0, tau in (("vb_closed", 2e7, 70e-6), ("vb_open", 7e6, 7e-6), ("pb_open", 5e6, 20e-6),
+                          ("pc_closed", 1.1e7, 24e-6), ("ns_closed", 1.2e6, 0.2e-6), ("ns_open", 1e6, 0.02e-6)):
+        write_sinks(os.path.join(folder, f"loop_{name}.txt"), frequency, pole(z0, tau), names=("frequency", "z"))
+    table = sink_records(sinks=((-1.08, -20e-9), (-1.08, -20e-9), (-1.2, -20e-9), (-1.08, -20e-9)))
+    names = ("frequency", "ib") + measure.SINKS + ("ib_dc",) + tuple(f"{name}_dc" for name in measure.SINKS)
+    write_sinks(os.path.join(folder, "loop_sinks.txt"), table["frequency"], [table[name] for name in names[1:]],
+                names=names)
+
+
 def test_loop_bench_prints_both_loops(tmp_path, capsys):
-    frequency = np.logspace(-2, 7, 181)
-    for node, tau, closed, opened in (("vb", 70e-6, 2e7, 7e6), ("ns", 0.2e-6, 1.2e6, 1e6)):
-        for state, z0, pole in (("closed", closed, tau), ("open", opened, tau / 10)):
-            write_sinks(str(tmp_path / f"loop_{node}_{state}.txt"), frequency,
-                        [z0 / np.sqrt(1 + (2 * np.pi * frequency * pole) ** 2)], names=("frequency", "z"))
+    write_loop_records(str(tmp_path), np.logspace(-2, 7, 181))
     measure.bench_loop(str(tmp_path))
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["return_ratio"]) == pytest.approx(0.65)
-    assert float(printed["tau_us"]) == pytest.approx(70, rel=0.01)
-    assert float(printed["source_return_ratio"]) == pytest.approx(1 / 6, abs=1e-4)
-    assert float(printed["source_tau_us"]) == pytest.approx(0.2, abs=0.01)
+    printed = {}
+    for line in capsys.readouterr().out.strip().split("\n"):
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    assert printed["return_ratio"] == pytest.approx([0.65])
+    assert printed["tau_us"] == pytest.approx([70], rel=0.01)
+    assert printed["tau_pb_us"] == pytest.approx([20], rel=0.01)
+    assert printed["tau_vb_us"] == pytest.approx([7], rel=0.01)
+    assert printed["tau_pc_us"] == pytest.approx([24], rel=0.01)
+    assert printed["sink_gain"] == pytest.approx([2.7, 2.7, 3.0, 2.7], abs=1e-3)
+    assert printed["source_return_ratio"] == pytest.approx([1 / 6], abs=1e-4)
+    assert printed["source_tau_us"] == pytest.approx([0.2], abs=0.01)
 
 
 def test_loop_bench_fails_without_its_records(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["loop_pb_open.txt", "loop_pc_closed.txt", "loop_sinks.txt"])
+def test_loop_bench_fails_without_a_node_record(tmp_path, name):
+    write_loop_records(str(tmp_path), np.logspace(-2, 7, 181))
+    os.remove(str(tmp_path / name))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path))
+
+
+def test_loop_bench_fails_on_a_garbled_sink_record(tmp_path):
+    write_loop_records(str(tmp_path), np.logspace(-2, 7, 181))
+    path = tmp_path / "loop_sinks.txt"
+    lines = path.read_text().split("\n")
+    lines[1] = lines[1].replace("e-08", "e-0x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(str(tmp_path))
+    lines[0] = lines[0].replace("ib_dc", "ib_ac")
+    lines[1] = lines[2]
+    path.write_text("\n".join(lines))
     with pytest.raises(measure.MeasureError):
         measure.bench_loop(str(tmp_path))
 
