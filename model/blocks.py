@@ -153,7 +153,7 @@ def gate_step_deck(corner, core):
 
 def mirror_body(corner, code, gate, cascode):
     return ["vsup vdd 0 dc {vdd}", gate, cascode,
-            "xdut vdd 0 pg pc ng trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3 virna_mirror",
+            "xdut vdd 0 pg pc ng ncas trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3 virna_mirror",
             "vrange range 0 dc 0", *code_sources(code, corner.vdd), *sinks(corner.vdd), *finger_copy()]
 
 

@@ -58,7 +58,7 @@ def netlist():
     lines = [
         "* virna_mirror: trim DAC and four sinks; typed out by virna_mirror.py, edit that script",
         "",
-        ".subckt virna_mirror vdd vss pg pc ng trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3",
+        ".subckt virna_mirror vdd vss pg pc ng ncas trim0 trim1 trim2 trim3 range isink0 isink1 isink2 isink3",
         "",
         "* DAC unit: one finger of the source mirror (w=1 l=20, 2 nA at tt) under a w=1.5 l=4 cascode",
         f"* at the current density of the core's w=12 cascode; {FIXED_UNITS} fixed units",
