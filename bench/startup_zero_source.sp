@@ -5,15 +5,31 @@ VIRNA start-up testbench, source loop forced off
 
 vsup sup 0 dc {vdd}
 
-* source loop held in its zero state while the bias loop runs, with both start-up flags left high;
-* vp is named as in the extraction of virna_core, which flattens xsource.vp to xsource_vp
+* source loop held in its zero state while the bias loop runs, with every start-up flag at its
+* running level; vp is named as in the extraction of virna_core, which flattens xsource.vp to xsource_vp
 .ic v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource_vp)=0
-+ v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
++ v(xdut.xstartup.pc_flag)={vdd} v(xdut.xstartup.bias_hold)=0 v(xdut.xstartup.source_flag)={vdd}
++ v(xdut.xstartup.ng_hold)=0 v(xdut.xstartup.nq_hold)=0 v(xdut.xstartup.pilot_flag)={vdd}
++ v(xdut.xstartup.arm)=0 v(xdut.xstartup.sarm)=0
 .options method=gear
 
 .control
 set wr_vecnames
 set wr_singlescale
+
+* flag inverter transfer in steps of 2 % of vdd
+* the circuit and its bench sources are set to zero for the sweep, because powered, each step's
+* operating point fell back to a transient op and the sweep took minutes; reset restores them
+alter vsup dc=0
+alter vs0 dc=0
+alter vs1 dc=0
+alter vs2 dc=0
+alter vs3 dc=0
+alter vreplica dc=0
+dc vflag_level 0 1 20m
+wrdata flag_inverter.txt flag_in flag_out
+reset
+
 tran 0.5u 1.21m
 let i0 = -i(vs0)
 let i1 = -i(vs1)
@@ -21,7 +37,20 @@ let i2 = -i(vs2)
 let i3 = -i(vs3)
 let istartup = i(vstartup)
 let ireplica = i(vreplica)
-let kickb = v(xdut.xstartup.bias_kickb)
-wrdata startup.txt i0 i1 i2 i3 istartup ireplica kickb
+let pc = v(xdut.pc)
+let pb = v(xdut.pb)
+let pg = v(xdut.pg)
+let vb = v(xdut.vb)
+let nb = v(xdut.nb)
+let ng = v(xdut.ng)
+let pc_flag = v(xdut.xstartup.pc_flag)
+let bias_hold = v(xdut.xstartup.bias_hold)
+let source_flag = v(xdut.xstartup.source_flag)
+let ng_hold = v(xdut.xstartup.ng_hold)
+let nq_hold = v(xdut.xstartup.nq_hold)
+let pilot_flag = v(xdut.xstartup.pilot_flag)
+let arm = v(xdut.xstartup.arm)
+let sarm = v(xdut.xstartup.sarm)
+wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng pc_flag bias_hold source_flag ng_hold nq_hold pilot_flag arm sarm
 .endc
 .end
