@@ -11,6 +11,12 @@ SINKS = ("i0", "i1", "i2", "i3")
 # trim codes of the two runs of the range change bench
 CHANGE_CODES = {"mid": 8, "zero": 0}
 
+# analog flag nodes of the start-up block, each with its level once the loops run (True for vdd)
+FLAGS = {"pc_flag": True, "bias_hold": False, "source_flag": True, "ng_hold": False, "nq_hold": False,
+         "pilot_flag": True}
+REFIRE = {"arm": False, "sarm": False}
+LOOP_NODES = ("pc", "pb", "pg", "vb", "nb", "ng")
+
 
 class MeasureError(RuntimeError):
     pass
@@ -189,14 +195,58 @@ def peak_ratio(time, currents, event, reference=600e-6):
     return max(ratios)
 
 
-def releases(time, kick, supply_v, event):
-    # kick is the active-low enable of the start-up block; a release is each rising crossing of mid-supply
+def switching_threshold(source, output):
+    # input at which the swept inverter's output equals its input
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    difference = output - source
+    if len(difference) < 2 or difference[0] <= 0:
+        raise MeasureError("inverter sweep does not start with its output above its input")
+    below = np.nonzero(difference < 0)[0]
+    if len(below) == 0:
+        raise MeasureError("inverter output never falls to its input")
+    upper = below[0]
+    lower = upper - 1
+    share = difference[lower] / (difference[lower] - difference[upper])
+    return float(source[lower] + share * (source[upper] - source[lower]))
+
+
+def flag_edges(time, flag, threshold, since, running_high):
+    # crossings of the threshold after since, away from the flag's running level (the kick fires) and
+    # back (it releases); the flag counts as running just before since, so a kick already on counts
     time = np.asarray(time, dtype=float)
-    kick = np.asarray(kick, dtype=float)
-    late = time >= event
-    high = kick[late] > supply_v / 2
+    flag = np.asarray(flag, dtype=float)
+    late = time >= since
     times = time[late]
-    return [float(times[index]) for index in range(1, len(high)) if high[index] and not high[index - 1]]
+    values = flag[late]
+    if len(times) == 0:
+        raise MeasureError(f"record ends before {since * 1e6:.1f} us")
+    kicked = values < threshold if running_high else values > threshold
+    fires, releases = [], []
+    if kicked[0]:
+        fires.append(float(times[0]))
+    for index in range(1, len(times)):
+        if kicked[index] == kicked[index - 1]:
+            continue
+        share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+        at = float(times[index - 1] + share * (times[index] - times[index - 1]))
+        (fires if kicked[index] else releases).append(at)
+    return fires, releases
+
+
+def flag_margin(time, flags, threshold, event, delay=2e-6, window=100e-6):
+    # the smallest distance from the threshold, delay after the event (kick state) and as the mean of
+    # the last window (running state); in the running state a flag on the wrong side reads negative
+    time = np.asarray(time, dtype=float)
+    if time[-1] < event + delay:
+        raise MeasureError(f"record ends before {(event + delay) * 1e6:.1f} us")
+    margins = []
+    for signal, running_high in flags:
+        kick = float(np.interp(event + delay, time, signal))
+        running = window_mean(time, signal, window) - threshold
+        margins.append(abs(kick - threshold))
+        margins.append(running if running_high else -running)
+    return min(margins)
 
 
 def release_pct(time, replica, at, event, reference=600e-6):
@@ -312,11 +362,21 @@ def bench_line(folder):
 
 
 def bench_psrr(folder, supply_v, ripple_v=0.05, frequency=1e6, cycles=20):
-    table = sink_table(os.path.join(folder, "psrr.txt"))
+    flags = {**FLAGS, **REFIRE}
+    table = read_table(os.path.join(folder, "psrr.txt"), SINKS + tuple(flags))
+    figures = []
     for name in SINKS:
         amplitude, mean = tone(table["time"], table[name], frequency, cycles)
-        print(f"ripple_na = {amplitude * 1e9:.5f}")
-        print(f"psrr_db = {psrr_db(ripple_v, supply_v, amplitude, mean):.2f}")
+        figures.append(f"ripple_na = {amplitude * 1e9:.5f}")
+        figures.append(f"psrr_db = {psrr_db(ripple_v, supply_v, amplitude, mean):.2f}")
+
+    # the flag inverters' threshold is not swept in this bench, so the flags are read at mid-supply
+    kicks = 0
+    for name, running_high in flags.items():
+        fires, _ = flag_edges(table["time"], table[name], supply_v / 2, table["time"][0], running_high)
+        kicks += len(fires)
+    figures.append(f"kicks = {kicks}")
+    print("\n".join(figures))
 
 
 def bench_trim(folder, step, first):
@@ -328,17 +388,35 @@ def bench_trim(folder, step, first):
         print(f"err_pct = {error_pct(current):.4f}")
 
 
-def bench_startup(folder, event, startup_current, supply_v):
-    table = read_table(os.path.join(folder, "startup.txt"), SINKS + ("istartup", "ireplica", "kickb"))
+def bench_startup(folder, event, startup_current, dip=None):
+    inverter = read_table(os.path.join(folder, "flag_inverter.txt"), ("flag_in", "flag_out"))
+    threshold = switching_threshold(inverter["flag_in"], inverter["flag_out"])
+    columns = SINKS + ("istartup", "ireplica") + LOOP_NODES + tuple(FLAGS) + tuple(REFIRE)
+    table = read_table(os.path.join(folder, "startup.txt"), columns)
+    time = table["time"]
     currents = [table[name] for name in SINKS]
-    print(f"settle_us = {settle_us(table['time'], currents, event):.2f}")
-    print(f"peak_ratio = {peak_ratio(table['time'], currents, event):.3f}")
-    times = releases(table["time"], table["kickb"], supply_v, event)
-    print(f"kicks = {len(times)}")
-    for at in times:
-        print(f"release_pct = {release_pct(table['time'], table['ireplica'], at, event):.1f}")
+
+    figures = [f"settle_us = {settle_us(time, currents, event):.2f}",
+               f"peak_ratio = {peak_ratio(time, currents, event):.3f}",
+               f"flag_threshold_v = {threshold:.4f}"]
+    flags = [(table[name], running_high) for name, running_high in FLAGS.items()]
+    figures.append(f"flag_margin_v = {flag_margin(time, flags, threshold, event):.4f}")
+    refire = [(table[name], running_high) for name, running_high in REFIRE.items()]
+    figures.append(f"arm_margin_v = {flag_margin(time, refire, threshold, event):.4f}")
+
+    fires, releases = flag_edges(time, table["bias_hold"], threshold, event, FLAGS["bias_hold"])
+    figures.append(f"kicks = {len(fires)}")
+    figures.append(f"releases = {len(releases)}")
+    for at in releases:
+        figures.append(f"release_pct = {release_pct(time, table['ireplica'], at, event):.1f}")
+    for at in releases:
+        figures.append(f"pc_release_v = {float(np.interp(at, time, table['pc'])):.4f}")
+    if dip is not None:
+        fires, _ = flag_edges(time, table["bias_hold"], threshold, dip, FLAGS["bias_hold"])
+        figures.append(f"kicks_after_dip = {len(fires)}")
     if startup_current:
-        print(f"startup_na = {window_mean(table['time'], table['istartup'], 200e-6) * 1e9:.4f}")
+        figures.append(f"startup_na = {window_mean(time, table['istartup'], 200e-6) * 1e9:.4f}")
+    print("\n".join(figures))
 
 
 def bench_supply(folder):
@@ -402,7 +480,9 @@ def main(argv):
     elif bench == "trim":
         bench_trim(folder, float(argv[2]), float(argv[3]))
     elif bench == "startup":
-        bench_startup(folder, float(argv[2]), "--current" in argv[3:], float(os.environ["SIGNOFF_VDD"]))
+        options = argv[3:]
+        dip = float(options[options.index("--dip") + 1]) if "--dip" in options else None
+        bench_startup(folder, float(argv[2]), "--current" in options, dip)
     elif bench == "supply":
         bench_supply(folder)
     elif bench == "noise":

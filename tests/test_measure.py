@@ -124,6 +124,59 @@ def test_psrr_known_ratio_and_sign():
     assert measure.psrr_db(0.05, 1.8, ripple * 100, dc) == pytest.approx(-20.0)
 
 
+def write_psrr(folder, flags):
+    time = np.linspace(0, 35e-6, 3501)
+    sinks = [20e-9 + 0.1e-9 * np.sin(2 * math.pi * 1e6 * time)] * 4
+    columns = dict(zip(measure.SINKS, sinks))
+    running = {name: np.full_like(time, 1.8 if high else 0.0)
+               for name, high in {**measure.FLAGS, **measure.REFIRE}.items()}
+    running.update({name: make(time) for name, make in flags.items()})
+    columns.update(running)
+    write_columns(os.path.join(folder, "psrr.txt"), time, columns)
+
+
+def test_psrr_counts_kicks_through_mid_supply(tmp_path, capsys):
+    def pulse(low, high, start, end):
+        return lambda time: np.where((time > start) & (time < end), high, low)
+
+    write_psrr(str(tmp_path), {
+        "pc_flag": pulse(1.8, 0.8, 10e-6, 12e-6),
+        "source_flag": pulse(1.8, 1.0, 10e-6, 12e-6),
+        "bias_hold": pulse(0.0, 1.0, 20e-6, 21e-6),
+        "ng_hold": pulse(0.0, 0.85, 20e-6, 21e-6),
+        "arm": lambda time: np.where(np.sin(2 * math.pi * 1e5 * time) > 0.5, 1.2, 0.1),
+    })
+    measure.bench_psrr(str(tmp_path), 1.8)
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["psrr_db"] == pytest.approx([math.log10((0.05 / 1.8) / (0.1 / 20)) * 20] * 4, abs=0.05)
+    # pc_flag falls to 0.8 V and bias_hold rises to 1.0 V, both past 0.9 V; arm fires in each of its
+    # four cycles; source_flag and ng_hold stay short of 0.9 V
+    assert printed["kicks"] == [6]
+
+
+def test_psrr_kicks_keep_their_direction(tmp_path, capsys):
+    # a running-high flag that rises and a running-low one that falls fire nothing
+    write_psrr(str(tmp_path), {"pc_flag": lambda time: np.full_like(time, 1.8),
+                               "nq_hold": lambda time: np.interp(time, [0, 10e-6, 35e-6], [0.0, 0.0, -0.2])})
+    measure.bench_psrr(str(tmp_path), 1.8)
+    assert printed_figures(capsys.readouterr().out)["kicks"] == [0]
+    write_psrr(str(tmp_path), {"source_flag": lambda time: np.interp(time, [0, 10e-6, 11e-6], [1.8, 1.8, 0.2])})
+    measure.bench_psrr(str(tmp_path), 1.8)
+    assert printed_figures(capsys.readouterr().out)["kicks"] == [1]
+
+
+@pytest.mark.parametrize("column", ["bias_hold", "pc_flag", "arm"])
+def test_psrr_fails_without_a_flag(tmp_path, capsys, column):
+    write_psrr(str(tmp_path), {})
+    path = tmp_path / "psrr.txt"
+    table = measure.read_table(str(path))
+    del table[column]
+    write_columns(str(path), table.pop("time"), table)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(str(tmp_path), 1.8)
+    assert "=" not in capsys.readouterr().out
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 def test_one_femtofarad_reads_its_ripple(tmp_path):
     deck = os.path.join(CASES, "psrr", "one_ff.sp")
@@ -206,19 +259,188 @@ def test_window_mean_of_a_ringing_current():
         measure.window_mean(time, ringing, 2e-3)
 
 
+STARTUP_TIME = np.linspace(0, 1.21e-3, 12101)
+
+
+def step(time, at, before, after):
+    return np.where(time < at, before, after)
+
+
+def startup_columns(time=STARTUP_TIME):
+    # the bias kick fires at 12.8 and 52.8 us and releases at 31.2 and 71.2 us through 0.72 V
+    _, current = startup_record(80e-6)
+    hold = np.interp(time, [0, 12e-6, 14e-6, 30e-6, 32e-6, 50e-6, 52e-6, 70e-6, 72e-6],
+                     [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0])
+    columns = {name: current for name in measure.SINKS}
+    columns.update({
+        "istartup": np.full_like(time, 0.4e-9),
+        "ireplica": np.clip(time / 100e-6, 0, 1) * 50e-9,
+        "pc": np.interp(time, [0, 100e-6, 2e-3], [1.8, 0.3, 0.3]),
+        "pb": np.full_like(time, 0.57), "pg": np.full_like(time, 0.9), "vb": np.full_like(time, 0.83),
+        "nb": np.full_like(time, 0.35), "ng": np.full_like(time, 0.63),
+        "pc_flag": step(time, 20e-6, 0.1, 1.8),
+        "bias_hold": hold,
+        "source_flag": step(time, 100e-6, 0.0, 1.25),
+        "ng_hold": step(time, 100e-6, 1.2, 0.0),
+        "nq_hold": step(time, 100e-6, 1.8, 0.3),
+        "pilot_flag": step(time, 20e-6, 0.0, 1.8),
+        "arm": step(time, 100e-6, 1.0, 0.2),
+        "sarm": np.zeros_like(time),
+    })
+    return columns
+
+
+def write_columns(path, time, columns):
+    write_sinks(path, time, list(columns.values()), names=("time",) + tuple(columns))
+
+
+def write_inverter(path, threshold=0.72, supply=1.8):
+    source = np.linspace(0, supply, 721)
+    output = np.clip(threshold + 20 * (threshold - source), 0, supply)
+    write_sinks(path, source / supply, [source, output], names=("v-sweep", "flag_in", "flag_out"))
+
+
+def write_startup(folder, columns=None):
+    write_columns(os.path.join(folder, "startup.txt"), STARTUP_TIME, columns or startup_columns())
+    write_inverter(os.path.join(folder, "flag_inverter.txt"))
+
+
+def printed_figures(text):
+    printed = {}
+    for line in text.strip().split("\n"):
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return printed
+
+
 def test_startup_bench_prints_every_figure(tmp_path, capsys):
-    time, current = startup_record(80e-6)
-    replica = np.clip(time / 100e-6, 0, 1) * 50e-9
-    kickb = np.where((time > 20e-6) & (time < 40e-6), 0.0, 1.8)
-    write_sinks(str(tmp_path / "startup.txt"), time, [current] * 4 + [np.full_like(time, 0.4e-9), replica, kickb],
-                names=("time", "i0", "i1", "i2", "i3", "istartup", "ireplica", "kickb"))
-    measure.bench_startup(str(tmp_path), 10e-6, True, 1.8)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["settle_us"]) == pytest.approx(80, abs=0.3)
-    assert float(printed["peak_ratio"]) == pytest.approx(3.0)
-    assert printed["kicks"] == "1"
-    assert float(printed["release_pct"]) == pytest.approx(40.0, abs=0.3)
-    assert float(printed["startup_na"]) == pytest.approx(0.4)
+    write_startup(str(tmp_path))
+    measure.bench_startup(str(tmp_path), 10e-6, True)
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["settle_us"] == pytest.approx([80], abs=0.3)
+    assert printed["peak_ratio"] == pytest.approx([3.0])
+    assert printed["flag_threshold_v"] == pytest.approx([0.72], abs=1e-4)
+    # nq_hold's running level, 0.3 V, is the closest of the flags; arm reads 1.0 V at 12 us
+    assert printed["flag_margin_v"] == pytest.approx([0.42], abs=1e-3)
+    assert printed["arm_margin_v"] == pytest.approx([0.28], abs=1e-3)
+    assert printed["kicks"] == [2]
+    assert printed["releases"] == [2]
+    assert printed["release_pct"] == pytest.approx([31.2, 71.2], abs=0.1)
+    assert printed["pc_release_v"] == pytest.approx([1.332, 0.732], abs=2e-3)
+    assert printed["startup_na"] == pytest.approx([0.4])
+    assert "kicks_after_dip" not in printed
+
+
+def test_dip_counts_kicks_from_the_dip(tmp_path, capsys):
+    write_startup(str(tmp_path))
+    measure.bench_startup(str(tmp_path), 10e-6, False, dip=40e-6)
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["kicks"] == [2]
+    assert printed["kicks_after_dip"] == [1]
+    assert "startup_na" not in printed
+
+
+@pytest.mark.parametrize("column", ["pc", "ng", "ireplica", "bias_hold", "nq_hold", "pilot_flag", "arm"])
+def test_startup_bench_fails_without_a_column(tmp_path, capsys, column):
+    columns = startup_columns()
+    del columns[column]
+    write_startup(str(tmp_path), columns)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path), 10e-6, True)
+    assert "=" not in capsys.readouterr().out
+
+
+def test_startup_bench_fails_on_a_garbled_record(tmp_path, capsys):
+    write_startup(str(tmp_path))
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().split("\n")
+    lines[200] = lines[200].replace("e-", "e-x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path), 10e-6, True)
+    assert "=" not in capsys.readouterr().out
+
+
+def test_startup_bench_needs_the_inverter_sweep(tmp_path, capsys):
+    write_startup(str(tmp_path))
+    os.remove(str(tmp_path / "flag_inverter.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path), 10e-6, True)
+    write_sinks(str(tmp_path / "flag_inverter.txt"), [0, 0.5, 1], [[0, 0.9, 1.8], [1.8, 1.8, 1.8]],
+                names=("v-sweep", "flag_in", "flag_out_x"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path), 10e-6, True)
+    assert "=" not in capsys.readouterr().out
+
+
+def test_startup_main_reads_the_dip_option(tmp_path):
+    write_startup(str(tmp_path))
+    script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, script, "startup", "10e-6", "--dip", "40e-6"], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = printed_figures(result.stdout)
+    assert printed["kicks_after_dip"] == [1]
+    assert "startup_na" not in printed
+
+
+def test_switching_threshold_of_an_inverter():
+    for threshold, supply in ((0.72, 1.8), (0.6, 1.6), (1.1, 2.0)):
+        source = np.linspace(0, supply, 401)
+        output = np.clip(threshold + 15 * (threshold - source), 0, supply)
+        assert measure.switching_threshold(source, output) == pytest.approx(threshold, abs=1e-6)
+    source = np.linspace(0, 1.8, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.switching_threshold(source, np.full_like(source, 1.8))
+    with pytest.raises(measure.MeasureError):
+        measure.switching_threshold(source, np.zeros_like(source))
+
+
+def test_flag_edges_follow_the_running_level():
+    time = np.linspace(0, 100e-6, 1001)
+    pulses = np.interp(time, [0, 20e-6, 22e-6, 30e-6, 34e-6, 60e-6, 61e-6, 80e-6, 81e-6],
+                       [0, 0, 1.6, 1.6, 0, 0, 1.6, 1.6, 0])
+    # a flag that runs low fires on its rising edges and releases on its falling ones
+    fires, releases = measure.flag_edges(time, pulses, 0.4, 0.0, False)
+    assert fires == pytest.approx([20.5e-6, 60.25e-6], abs=1e-9)
+    assert releases == pytest.approx([33e-6, 80.75e-6], abs=1e-9)
+    # the same waveform on a flag that runs high: it starts kicked, and the falling edges are its kicks
+    fires, releases = measure.flag_edges(time, pulses, 0.4, 0.0, True)
+    assert fires == pytest.approx([0.0, 33e-6, 80.75e-6], abs=1e-9)
+    assert releases == pytest.approx([20.5e-6, 60.25e-6], abs=1e-9)
+    # upside down, it runs high and fires on its falling edges
+    fires, releases = measure.flag_edges(time, 1.6 - pulses, 0.4, 0.0, True)
+    assert fires == pytest.approx([21.5e-6, 60.75e-6], abs=1e-9)
+    assert releases == pytest.approx([31e-6, 80.25e-6], abs=1e-9)
+
+
+def test_flag_edges_count_a_kick_already_on():
+    time = np.linspace(0, 100e-6, 1001)
+    hold = np.where((time > 20e-6) & (time < 40e-6), 1.8, 0.0)
+    fires, releases = measure.flag_edges(time, hold, 0.7, 30e-6, False)
+    assert fires == pytest.approx([30e-6])
+    assert len(releases) == 1
+    assert measure.flag_edges(time, hold, 0.7, 50e-6, False) == ([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.flag_edges(time, hold, 0.7, 200e-6, False)
+
+
+def test_flag_margin_takes_the_closest_flag_in_either_order():
+    time = np.linspace(0, 1e-3, 10001)
+    near = (step(time, 100e-6, 1.5, 1.7), True)
+    far = (step(time, 100e-6, 0.0, 0.1), False)
+    # near is 0.8 V from 0.7 V at 12 us and 1.0 V in the end; far 0.7 V and 0.6 V
+    assert measure.flag_margin(time, [near, far], 0.7, 10e-6) == pytest.approx(0.6)
+    assert measure.flag_margin(time, [far, near], 0.7, 10e-6) == pytest.approx(0.6)
+    assert measure.flag_margin(time, [near], 0.7, 10e-6) == pytest.approx(0.8)
+    # the kick state counts either side of the threshold, the running state only its own
+    low_kick = (step(time, 100e-6, 0.5, 1.8), True)
+    assert measure.flag_margin(time, [low_kick], 0.7, 10e-6) == pytest.approx(0.2)
+    stuck = (step(time, 100e-6, 0.0, 0.2), True)
+    assert measure.flag_margin(time, [stuck], 0.7, 10e-6) == pytest.approx(-0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.flag_margin(time[:100], [near], 0.7, 10e-6)
 
 
 def test_peak_ratio_takes_the_worst_sink_in_either_order():
@@ -231,14 +453,6 @@ def test_peak_ratio_takes_the_worst_sink_in_either_order():
         measure.peak_ratio(time, [np.zeros_like(time)], 10e-6)
     with pytest.raises(measure.MeasureError):
         measure.peak_ratio(time[:100], [low[:100]], 10e-6)
-
-
-def test_releases_count_rising_edges_after_the_event():
-    time = np.linspace(0, 100e-6, 1001)
-    kickb = np.where(((time > 20e-6) & (time < 30e-6)) | ((time > 50e-6) & (time < 70e-6)), 0.0, 1.6)
-    assert measure.releases(time, kickb, 1.6, 0.0) == pytest.approx([30.1e-6, 70.1e-6], abs=0.2e-6)
-    assert measure.releases(time, kickb, 1.6, 40e-6) == pytest.approx([70.1e-6], abs=0.2e-6)
-    assert measure.releases(time, np.full_like(time, 1.6), 1.6, 0.0) == []
 
 
 def test_release_point_against_the_final_replica():
