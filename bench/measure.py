@@ -11,10 +11,10 @@ SINKS = ("i0", "i1", "i2", "i3")
 # trim codes of the two runs of the range change bench
 CHANGE_CODES = {"mid": 8, "zero": 0}
 
-# analog flag nodes of the start-up block, each with its level once the loops run (True for vdd)
-FLAGS = {"pc_flag": True, "bias_hold": False, "source_flag": True, "ng_hold": False, "nq_hold": False,
-         "pilot_flag": True}
-REFIRE = {"arm": False, "sarm": False}
+# analog flag nodes of the start-up block, each with its level once the loops run (True for vdd); the
+# bias flag's kicks and releases are counted
+FLAGS = {"bias_up": True, "source_up": True}
+BIAS_FLAG = "bias_up"
 LOOP_NODES = ("pc", "pb", "pg", "vb", "nb", "ng")
 
 
@@ -362,8 +362,7 @@ def bench_line(folder):
 
 
 def bench_psrr(folder, supply_v, ripple_v=0.05, frequency=1e6, cycles=20):
-    flags = {**FLAGS, **REFIRE}
-    table = read_table(os.path.join(folder, "psrr.txt"), SINKS + tuple(flags))
+    table = read_table(os.path.join(folder, "psrr.txt"), SINKS + tuple(FLAGS))
     figures = []
     for name in SINKS:
         amplitude, mean = tone(table["time"], table[name], frequency, cycles)
@@ -372,7 +371,7 @@ def bench_psrr(folder, supply_v, ripple_v=0.05, frequency=1e6, cycles=20):
 
     # the flag inverters' threshold is not swept in this bench, so the flags are read at mid-supply
     kicks = 0
-    for name, running_high in flags.items():
+    for name, running_high in FLAGS.items():
         fires, _ = flag_edges(table["time"], table[name], supply_v / 2, table["time"][0], running_high)
         kicks += len(fires)
     figures.append(f"kicks = {kicks}")
@@ -391,7 +390,7 @@ def bench_trim(folder, step, first):
 def bench_startup(folder, event, startup_current, dip=None):
     inverter = read_table(os.path.join(folder, "flag_inverter.txt"), ("flag_in", "flag_out"))
     threshold = switching_threshold(inverter["flag_in"], inverter["flag_out"])
-    columns = SINKS + ("istartup", "ireplica") + LOOP_NODES + tuple(FLAGS) + tuple(REFIRE)
+    columns = SINKS + ("istartup", "ireplica") + LOOP_NODES + tuple(FLAGS)
     table = read_table(os.path.join(folder, "startup.txt"), columns)
     time = table["time"]
     currents = [table[name] for name in SINKS]
@@ -401,10 +400,8 @@ def bench_startup(folder, event, startup_current, dip=None):
                f"flag_threshold_v = {threshold:.4f}"]
     flags = [(table[name], running_high) for name, running_high in FLAGS.items()]
     figures.append(f"flag_margin_v = {flag_margin(time, flags, threshold, event):.4f}")
-    refire = [(table[name], running_high) for name, running_high in REFIRE.items()]
-    figures.append(f"arm_margin_v = {flag_margin(time, refire, threshold, event):.4f}")
 
-    fires, releases = flag_edges(time, table["bias_hold"], threshold, event, FLAGS["bias_hold"])
+    fires, releases = flag_edges(time, table[BIAS_FLAG], threshold, event, FLAGS[BIAS_FLAG])
     figures.append(f"kicks = {len(fires)}")
     figures.append(f"releases = {len(releases)}")
     for at in releases:
@@ -412,7 +409,7 @@ def bench_startup(folder, event, startup_current, dip=None):
     for at in releases:
         figures.append(f"pc_release_v = {float(np.interp(at, time, table['pc'])):.4f}")
     if dip is not None:
-        fires, _ = flag_edges(time, table["bias_hold"], threshold, dip, FLAGS["bias_hold"])
+        fires, _ = flag_edges(time, table[BIAS_FLAG], threshold, dip, FLAGS[BIAS_FLAG])
         figures.append(f"kicks_after_dip = {len(fires)}")
     if startup_current:
         figures.append(f"startup_na = {window_mean(time, table['istartup'], 200e-6) * 1e9:.4f}")

@@ -38,14 +38,8 @@ let pg = v(xdut.pg)
 let vb = v(xdut.vb)
 let nb = v(xdut.nb)
 let ng = v(xdut.ng)
-let pc_flag = v(xdut.xstartup.pc_flag)
-let bias_hold = v(xdut.xstartup.bias_hold)
-let source_flag = v(xdut.xstartup.source_flag)
-let ng_hold = v(xdut.xstartup.ng_hold)
-let nq_hold = v(xdut.xstartup.nq_hold)
-let pilot_flag = v(xdut.xstartup.pilot_flag)
-let arm = v(xdut.xstartup.arm)
-let sarm = v(xdut.xstartup.sarm)
-wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng pc_flag bias_hold source_flag ng_hold nq_hold pilot_flag arm sarm
+let bias_up = v(xdut.xstartup.bias_up)
+let source_up = v(xdut.xstartup.source_up)
+wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng bias_up source_up
 .endc
 .end

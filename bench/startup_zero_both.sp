@@ -9,9 +9,7 @@ vsup sup 0 dc {vdd}
 * as in the extraction of virna_core, which flattens xsource.vp to xsource_vp
 .ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
 + v(xdut.pg)={vdd} v(xdut.ns)=0 v(xdut.xcore.xsource_vp)=0
-+ v(xdut.xstartup.pc_flag)={vdd} v(xdut.xstartup.bias_hold)=0 v(xdut.xstartup.source_flag)={vdd}
-+ v(xdut.xstartup.ng_hold)=0 v(xdut.xstartup.nq_hold)=0 v(xdut.xstartup.pilot_flag)={vdd}
-+ v(xdut.xstartup.arm)=0 v(xdut.xstartup.sarm)=0
++ v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
 .options method=gear
 
 .control
@@ -44,14 +42,8 @@ let pg = v(xdut.pg)
 let vb = v(xdut.vb)
 let nb = v(xdut.nb)
 let ng = v(xdut.ng)
-let pc_flag = v(xdut.xstartup.pc_flag)
-let bias_hold = v(xdut.xstartup.bias_hold)
-let source_flag = v(xdut.xstartup.source_flag)
-let ng_hold = v(xdut.xstartup.ng_hold)
-let nq_hold = v(xdut.xstartup.nq_hold)
-let pilot_flag = v(xdut.xstartup.pilot_flag)
-let arm = v(xdut.xstartup.arm)
-let sarm = v(xdut.xstartup.sarm)
-wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng pc_flag bias_hold source_flag ng_hold nq_hold pilot_flag arm sarm
+let bias_up = v(xdut.xstartup.bias_up)
+let source_up = v(xdut.xstartup.source_up)
+wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng bias_up source_up
 .endc
 .end

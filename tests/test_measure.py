@@ -128,8 +128,7 @@ def write_psrr(folder, flags):
     time = np.linspace(0, 35e-6, 3501)
     sinks = [20e-9 + 0.1e-9 * np.sin(2 * math.pi * 1e6 * time)] * 4
     columns = dict(zip(measure.SINKS, sinks))
-    running = {name: np.full_like(time, 1.8 if high else 0.0)
-               for name, high in {**measure.FLAGS, **measure.REFIRE}.items()}
+    running = {name: np.full_like(time, 1.8 if high else 0.0) for name, high in measure.FLAGS.items()}
     running.update({name: make(time) for name, make in flags.items()})
     columns.update(running)
     write_columns(os.path.join(folder, "psrr.txt"), time, columns)
@@ -140,32 +139,31 @@ def test_psrr_counts_kicks_through_mid_supply(tmp_path, capsys):
         return lambda time: np.where((time > start) & (time < end), high, low)
 
     write_psrr(str(tmp_path), {
-        "pc_flag": pulse(1.8, 0.8, 10e-6, 12e-6),
-        "source_flag": pulse(1.8, 1.0, 10e-6, 12e-6),
-        "bias_hold": pulse(0.0, 1.0, 20e-6, 21e-6),
-        "ng_hold": pulse(0.0, 0.85, 20e-6, 21e-6),
-        "arm": lambda time: np.where(np.sin(2 * math.pi * 1e5 * time) > 0.5, 1.2, 0.1),
+        "bias_up": lambda time: np.where(np.sin(2 * math.pi * 1e5 * time) > 0.5, 0.1, 1.7),
+        "source_up": pulse(1.8, 0.8, 20e-6, 21e-6),
     })
     measure.bench_psrr(str(tmp_path), 1.8)
     printed = printed_figures(capsys.readouterr().out)
     assert printed["psrr_db"] == pytest.approx([math.log10((0.05 / 1.8) / (0.1 / 20)) * 20] * 4, abs=0.05)
-    # pc_flag falls to 0.8 V and bias_hold rises to 1.0 V, both past 0.9 V; arm fires in each of its
-    # four cycles; source_flag and ng_hold stay short of 0.9 V
-    assert printed["kicks"] == [6]
+    # bias_up falls to 0.1 V in each of its four cycles and source_up once to 0.8 V, all past 0.9 V
+    assert printed["kicks"] == [5]
+    write_psrr(str(tmp_path), {"source_up": pulse(1.8, 1.0, 20e-6, 21e-6)})
+    measure.bench_psrr(str(tmp_path), 1.8)
+    # a dip to 1.0 V stays short of 0.9 V
+    assert printed_figures(capsys.readouterr().out)["kicks"] == [0]
 
 
 def test_psrr_kicks_keep_their_direction(tmp_path, capsys):
-    # a running-high flag that rises and a running-low one that falls fire nothing
-    write_psrr(str(tmp_path), {"pc_flag": lambda time: np.full_like(time, 1.8),
-                               "nq_hold": lambda time: np.interp(time, [0, 10e-6, 35e-6], [0.0, 0.0, -0.2])})
+    # a running-high flag that rises fires nothing, and one that falls fires once
+    write_psrr(str(tmp_path), {"bias_up": lambda time: np.interp(time, [0, 10e-6, 35e-6], [1.8, 1.8, 2.0])})
     measure.bench_psrr(str(tmp_path), 1.8)
     assert printed_figures(capsys.readouterr().out)["kicks"] == [0]
-    write_psrr(str(tmp_path), {"source_flag": lambda time: np.interp(time, [0, 10e-6, 11e-6], [1.8, 1.8, 0.2])})
+    write_psrr(str(tmp_path), {"source_up": lambda time: np.interp(time, [0, 10e-6, 11e-6], [1.8, 1.8, 0.2])})
     measure.bench_psrr(str(tmp_path), 1.8)
     assert printed_figures(capsys.readouterr().out)["kicks"] == [1]
 
 
-@pytest.mark.parametrize("column", ["bias_hold", "pc_flag", "arm"])
+@pytest.mark.parametrize("column", ["bias_up", "source_up"])
 def test_psrr_fails_without_a_flag(tmp_path, capsys, column):
     write_psrr(str(tmp_path), {})
     path = tmp_path / "psrr.txt"
@@ -267,10 +265,10 @@ def step(time, at, before, after):
 
 
 def startup_columns(time=STARTUP_TIME):
-    # the bias kick fires at 12.8 and 52.8 us and releases at 31.2 and 71.2 us through 0.72 V
+    # the bias kick fires at 13.2 and 53.2 us and releases at 30.8 and 70.8 us through 0.72 V
     _, current = startup_record(80e-6)
-    hold = np.interp(time, [0, 12e-6, 14e-6, 30e-6, 32e-6, 50e-6, 52e-6, 70e-6, 72e-6],
-                     [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0])
+    bias_up = np.interp(time, [0, 12e-6, 14e-6, 30e-6, 32e-6, 50e-6, 52e-6, 70e-6, 72e-6],
+                        [1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0, 1.8])
     columns = {name: current for name in measure.SINKS}
     columns.update({
         "istartup": np.full_like(time, 0.4e-9),
@@ -278,14 +276,8 @@ def startup_columns(time=STARTUP_TIME):
         "pc": np.interp(time, [0, 100e-6, 2e-3], [1.8, 0.3, 0.3]),
         "pb": np.full_like(time, 0.57), "pg": np.full_like(time, 0.9), "vb": np.full_like(time, 0.83),
         "nb": np.full_like(time, 0.35), "ng": np.full_like(time, 0.63),
-        "pc_flag": step(time, 20e-6, 0.1, 1.8),
-        "bias_hold": hold,
-        "source_flag": step(time, 100e-6, 0.0, 1.25),
-        "ng_hold": step(time, 100e-6, 1.2, 0.0),
-        "nq_hold": step(time, 100e-6, 1.8, 0.3),
-        "pilot_flag": step(time, 20e-6, 0.0, 1.8),
-        "arm": step(time, 100e-6, 1.0, 0.2),
-        "sarm": np.zeros_like(time),
+        "bias_up": bias_up,
+        "source_up": step(time, 100e-6, 0.0, 1.14),
     })
     return columns
 
@@ -320,13 +312,12 @@ def test_startup_bench_prints_every_figure(tmp_path, capsys):
     assert printed["settle_us"] == pytest.approx([80], abs=0.3)
     assert printed["peak_ratio"] == pytest.approx([3.0])
     assert printed["flag_threshold_v"] == pytest.approx([0.72], abs=1e-4)
-    # nq_hold's running level, 0.3 V, is the closest of the flags; arm reads 1.0 V at 12 us
+    # source_up's running level, 1.14 V, is the closest of the flags to the threshold
     assert printed["flag_margin_v"] == pytest.approx([0.42], abs=1e-3)
-    assert printed["arm_margin_v"] == pytest.approx([0.28], abs=1e-3)
     assert printed["kicks"] == [2]
     assert printed["releases"] == [2]
-    assert printed["release_pct"] == pytest.approx([31.2, 71.2], abs=0.1)
-    assert printed["pc_release_v"] == pytest.approx([1.332, 0.732], abs=2e-3)
+    assert printed["release_pct"] == pytest.approx([30.8, 70.8], abs=0.1)
+    assert printed["pc_release_v"] == pytest.approx([1.338, 0.738], abs=2e-3)
     assert printed["startup_na"] == pytest.approx([0.4])
     assert "kicks_after_dip" not in printed
 
@@ -340,7 +331,7 @@ def test_dip_counts_kicks_from_the_dip(tmp_path, capsys):
     assert "startup_na" not in printed
 
 
-@pytest.mark.parametrize("column", ["pc", "ng", "ireplica", "bias_hold", "nq_hold", "pilot_flag", "arm"])
+@pytest.mark.parametrize("column", ["pc", "ng", "ireplica", "bias_up", "source_up"])
 def test_startup_bench_fails_without_a_column(tmp_path, capsys, column):
     columns = startup_columns()
     del columns[column]
