@@ -108,6 +108,67 @@ inversion and M5 and M7 are close to it, so the final lengths of M5 and M7 were 
 sweeps of the core at tt, ss and ff. ``python3 -m sizing.circuit`` prints the inversion indicator of
 M1, M2, M5, M6 and M7, the V_DS margin of every device at ss_cold, and the mismatch budget.
 
+Start-up budget
+---------------
+
+Once the kicks stop, the sinks settle with the bias loop's closed-loop time constant tau, and their
+error is the loop's error times the sinks' gain G on the loop current. A start-up that lands the loop
+t_land after the ramp with a relative error e_land is within 5 % at
+
+    t = t_land + tau ln(G e_land / 0.05) + the tails of pc and ng,
+
+where the pc tail is the time pc takes to reach its final value after its kick, and the ng tail the
+time ng takes after the DAC current has settled. The loop bench prints tau, the three poles and G at
+each corner (``signoff sim signoff/virna.toml loop`` at e743074, extracted core; tau and the poles at
+tt again at 1684ba3, the same figures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tau, loop closed
+     - 71.3 us
+     - 77.5 us
+     - 67.1 us
+   * - pole of pb, vb held / of vb, pb held / of pc
+     - 21.0 / 7.1 / 24.1 us
+     - 21.9 / 7.3 / 25.1 us
+     - 20.5 / 7.2 / 23.7 us
+   * - return ratio L
+     - 0.637
+     - 0.649
+     - 0.622
+   * - G, sinks on the loop current
+     - 2.65
+     - 2.51
+     - 2.81
+   * - tau ln(G / 0.05), a loop landed at zero
+     - 283 us
+     - 304 us
+     - 270 us
+   * - largest e_land for 200 us with t_land = 25 us and no tails
+     - 0.22
+     - 0.19
+     - 0.24
+
+The budget decides the release: the bias kick must stop on the level of the loop's own current,
+within about 10 % of its final value, which puts tau ln(G e_land / 0.05) at 119, 125 and 116 us and
+leaves 75 to 84 us for t_land and the tails. A kick that stops when the loop first carries current, as
+the landed block's does, leaves e_land near 1 and the root term alone near 280 us. The root term
+carries the row at ss_cold, where tau is longest and the landed block also stops early: startup reads
+75, 339 and 175 us at tt, ss_cold and ff_hot (``signoff sim`` of the bench at each corner at 1684ba3),
+with release_pct 0 % at both of its releases, that is the flag crosses its inverter's threshold while
+the loop replica carries nothing. The pilot block of the design notes (section Start-up with a pilot loop, not kept)
+released at 109 % of the final current (e_land = 0.09) 25 us after the ramp at ff_hot from the bias
+loop's zero state, which the budget puts at 25 + 112 us; it read 198 us, and the 61 us between the two
+were the ng tail, because ng overshot to 0.83 V against 0.59 V. The pc and ng tails were not measured
+on their own at every corner. Shorter mirror pfets, the last lever of the plan for tau, were not
+tried, because the landing, not tau, is what the landed block lacks.
+
 Layout of the core
 ------------------
 

@@ -249,3 +249,60 @@ range was designed, and those runs are not recorded. With the range devices pres
 206 us, against 183 us without them (CI at 6d9daaa), and supply rejection at tt at 41.4 dB against
 46.3 dB. The recovery from the bias loop's zero state at ff_hot was not mended, and the row stays
 listed with the ss_cold miss.
+
+Poles of the bias loop
+----------------------
+
+The plan put the loop's slow pole on pb and blamed about 1.1 pF of start-up devices on that node. The
+loop bench, which now also opens the loop at pb and at vb and drives pc, read the pole of pb with vb
+held at 21.0, 21.9 and 20.5 us, of vb with pb held at 7.1, 7.3 and 7.2 us, and of pc at 24.1, 25.1
+and 23.7 us (tt, ss_cold, ff_hot; ``signoff sim`` of the loop bench at e743074, extracted core). The
+landed start-up block hangs only about 0.32 pF on pb. With nothing on pb but a small replica, the pole
+of pb stayed at 20 us and the loop moved from 71 to 69 us (the loop bench at tt, run with the other
+start-up devices taken off pb). pb is slow because of nb: nb carries 6.1 pF, the gates of M2 3.85 pF,
+and the inner loop from pb through M2 and back through nb returns 0.42, which leaves a floor near
+9.8 us under the pole of pb. The design target of 10 us for that pole cannot be had from pb's load
+outside the mirror. Of pc's 2.08 pF, 0.59 pF are the idle range cascodes.
+
+Start-up with a pilot loop, not kept
+------------------------------------
+
+The start-up budget (doc/design.rst, section Start-up budget) needs the bias loop landed within about
+20 % of its final current. First tried in scratch runs (plain ngspice, ideal switches, the extracted
+core): a bias kick released at a fraction of a kick current drawn from the supply landed at a level
+that moved with the supply, and settled in 240 to 360 us. A kick that pulled pb down, in place of
+injecting into nb and vb, did not land the loop either. Those runs also found two slow nodes that the
+plan does not list: ng, and ncas, which charges from a single 2 nA DAC unit.
+
+The block then built has 208 devices: a pilot copy of the bias loop at a third of the lengths, which
+settles in tens of microseconds at three times the current and sets the level on which nb, vb and pb
+are pinned while the bias kick is on; a bias flag that compares a cascoded pb replica with the same
+replica on the pilot and releases near 0.95 of its level; a pc kick released on a pc-diode replica
+against 70 % of a copy of mq; a source kick that follows the loop's own current through a copy of M4;
+ng and ncas kicks from pg; a dead detector (pc high with nb low), a source dead detector (vb high with
+ns low) and a dip detector that all draw nothing while the loops run; and a flag for each kick that
+latches, with a keeper, once its level is reached. In runs of the start-up benches with signoff's
+ngspice settings (scratch decks, extracted core) it settled after the ramp in 135, 193 and 193 us at
+tt, ss_cold and ff_hot, from the source loop's zero state in 177, 179 and 171 us, from the bias loop's
+in 183, 171 and 208 us, from both in 103, 158 and 206 us, and after the dip in 162, 256 and 170 us,
+with 0.18, 0.15 and 0.39 nA of settled start-up current. ``signoff sim`` of startup_zero_bias at
+ff_hot on this block read 198 us, a release at 109 % of the final bias current and every flag at its
+running level by 29 us; the rest of the time is ng, which its kick drove to 0.83 V against a final
+0.59 V while pg was still 0.2 V low.
+
+Cause of the failure: the latched flags give the whole circuit operating points with the kicks on and
+the sinks near zero. In ``signoff sim`` of the tc bench at tt, 28 of the 160 sink values of the 40
+mismatch samples came from such a point at one temperature step (sample 31 at 20 C carried 9 pA). A
+transient started from that point was back at the running current within 200 us, so the point is not
+stable, but the temperature sweeps fall on it when Newton's method fails at a step and gmin stepping
+takes over. Hints on the flags and on the loop nodes took it down to 4 values, all from one sample at
+0 C, where no solution was found from the hint and the transient operating point ended with the loops
+off; a sweep from 70 C down gave 16, and range_tc read 19142 ppm/C at tt with the hints. No fix was
+found in the time, so the block was not kept and the landed block stays, with its start-up rows on the
+pending list. The next step is a block whose flags hold no state, each a level comparison, so that no
+operating point with the kicks on exists, keeping the pilot landing and a kick for each slow node. The
+block and its benches are on the branch startup-pilot-attempt.
+
+With this, the startup, startup_zero_bias, startup_zero_both and startup_dip rows have three recorded
+attempts (the weaker pull-down in the flag inverter and the full-swing detector of the section Bias
+flag at ss_cold, and the pilot loop) and stay on the pending list with the landed block's figures.

@@ -223,3 +223,82 @@ and the plan was changed as stated.
        with the 20 nA devices. The idle leakage into a sink at 70 C is printed, tens of fA.
      - range_leakage, range_ng_leakage and range_pg_leakage (printed); tc and tc_mismatch in the
        20 nA range with the range devices present
+
+Third round: start-up on the drawn core
+---------------------------------------
+
+The start-up of the landed core was run with its inner nodes saved, and the plan's start-up section
+was read by hand by one reviewer who had no part in it. X1 to X4 are that reviewer's serious faults
+and X5 to X8 the moderate ones. The fixes below were built in the pilot block of the design notes
+(section Start-up with a pilot loop, not kept); that block was not kept, because its latched flags
+add operating points on which the temperature sweeps fall, so the landed start-up block stands and
+each fault that only the new block mended is open again. Figures are from ``signoff sim`` of one bench
+at one corner at 1684ba3 (extracted core) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 32 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Run that covers it
+   * - X1
+     - serious
+     - The loop targets contradicted each other, and a pole of 30 us needs pb near 5 us.
+     - The loop bench prints tau with the poles of pb, vb and pc and L at every corner, and the start-up
+       budget in the design document is built from them. Speed from pb's load outside the mirror is not
+       to be had: the start-up devices hang 0.32 pF on pb, and nb through M2 sets a floor near 9.8 us
+       (design notes, section Poles of the bias loop). The core was not changed, so the slope is as
+       before.
+     - loop at every corner: tau 71.3, 77.5 and 67.1 us, pole of pb 21.0, 21.9 and 20.5 us, L 0.637,
+       0.649 and 0.622 (e743074); tau and L are over the design targets of 45 us and 10 us
+   * - X2
+     - serious
+     - A bare pb replica reads several times its final current while pc is high, and releases at once.
+     - Built in the pilot block (a cascoded pb replica on pc, the bias kick held until the pc kick
+       stops), not kept. The landed block still releases on presence.
+     - startup: release_pct 0 % at both releases at every corner; at ss_cold pc 0.74 and 1.59 V at
+       them, flag margin 0.18 V, 339 us; 75 and 175 us at tt and ff_hot, peak ratio 1.08 and 2.71
+   * - X3
+     - serious
+     - A pc kick released on presence leaves the cascodes off, and pc recovers slowly.
+     - Built in the pilot block (pc-diode replica against 70 % of a copy of mq), not kept; the pc tail
+       is a term of the start-up budget but was not measured on its own at every corner.
+     - startup at ss_cold, pc at each release (above); the pc pole, 25.1 us, from the loop bench
+   * - X4
+     - serious
+     - Always-on level comparators would draw more than the 1 nA row.
+     - The landed block has one current-comparing flag; the pilot block powered each comparator only
+       while its kick was on (0.15 to 0.39 nA, scratch runs).
+     - startup_current 0.36, 0.25 and 0.52 nA at tt, ss_cold and ff_hot, met
+   * - X5
+     - moderate
+     - A slew detector fires on the ripple; a re-fire out of order ran the sinks away.
+     - The pilot block's dip detector read the fall's size through a gate capacitor and re-fired in
+       power-up order (162, 256 and 170 us after the dip, scratch runs), not kept. The landed block has
+       no dip detector.
+     - startup_dip: kicks_after_dip 0, 0 and 1, 377 us at tt, no settling at ss_cold, 346 us at
+       ff_hot; psrr: kicks 0 during the ripple, 41.4 dB at tt
+   * - X6
+     - moderate
+     - Zero-state benches forced only two flags.
+     - The landed block has two flags, bias_up and source_up, and the zero-state benches force both to
+       their running level with the loop nodes at zero; the pilot block's benches forced all seven.
+     - startup_zero_bias 154, 373 and 213 us, startup_zero_both 116 us, no settling and 184 us,
+       startup_zero_source 80, 94 and 88 us (tt, ss_cold, ff_hot)
+   * - X7
+     - moderate
+     - A detector from pb to vss conducts at ff_hot, 2.0 V; a doubled M2 needs a doubled leakage match.
+     - Not mended in the landed block: its dead detector has its source on vb, a kicked node, which is
+       why its flag's low level follows vb at ss_cold. The pilot block's dead detector sat on nb and
+       leaked tens of pA at ff_hot. The core was not changed, so the leakage match stands as drawn.
+     - startup_current at ff_hot, 0.52 nA; tc at ff_hot in the CI run
+   * - X8
+     - moderate
+     - ng has no detector, and its recovery after the dip is slow.
+     - ng's tail is a term of the start-up budget; the pilot block kicked ng from pg, and its overshoot
+       carried 61 us of the 198 us at ff_hot from the bias loop's zero state. The landed block does not
+       kick ng.
+     - startup_dip at every corner (above)
