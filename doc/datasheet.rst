@@ -194,13 +194,13 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - at least 20
      - corners (psrr)
    * - Start-up, within 5 % after a 10 us ramp
-     - 82
-     - 82
-     - 382
+     - 75
+     - 75
+     - 339
      - 208 to 363, and no settled value at two crossings
      - us
      - at most 200 (unmet)
-     - plots (startup)
+     - start-up
    * - Start-up circuit current, settled
      - 0.25
      - 0.36
@@ -208,7 +208,7 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      -
      - nA
      - at most 1
-     - plots (startup)
+     - start-up
    * - Total supply current, sinks included, 1.8 V, 27 C
      -
      - 347
@@ -245,7 +245,8 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
 The chosen code is 8 at tt and ff_hot and 9
 at ss_cold, and the 40 mismatch samples chose codes 6 to 11. The 40 samples of the temperature
 coefficient have a sigma of 60 ppm/C. The loop bench also prints the settling time constant of the bias
-loop, 67 to 77 us.
+loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb with pb held (7.1 to
+7.3 us) and of pc (23.7 to 25.1 us), at e743074 (design document, section Start-up budget).
 
 .. list-table:: Runs behind the figures
    :header-rows: 1
@@ -263,6 +264,11 @@ loop, 67 to 77 us.
    * - plots
      - ``make datasheet-plots``, which runs the same command for tc, line, trim and startup
      - 53680d1
+     - extracted core, other blocks schematic
+   * - start-up
+     - ``signoff sim signoff/virna.toml BENCH --corner CORNER -j 1``, one run for each start-up bench
+       and corner
+     - 1684ba3
      - extracted core, other blocks schematic
    * - mismatch
      - ``signoff sim signoff/virna.toml BENCH --corner tt -j 2 --out build/signoff/virna.sim.BENCH_mismatch``
@@ -433,39 +439,40 @@ settled value when the current at 600 us lies outside 14 to 28 nA or moves by mo
      - ff_hot
      - Limit
    * - Peak sink current over final, after the ramp
-     - 1.25
-     - 1.005
-     - 3.39
+     - 1.08
+     - 1.003
+     - 2.71
      - 2 (design target)
-   * - Bias loop current at the last release, share of final
-     - 31.1 %
-     - 23.1 %
-     - 33.9 %
+   * - Bias loop current at each release, share of final
+     - 0 %
+     - 0 %
+     - 0 %
      -
    * - Recovery from the bias loop's zero state
-     - 116 us
-     - no settled value
-     - 183 us
+     - 154 us
+     - 373 us
+     - 213 us
      - at most 200 us
    * - Recovery from the source loop's zero state
-     - 75 us
-     - 99 us
-     - 86 us
+     - 80 us
+     - 94 us
+     - 88 us
      - at most 200 us
    * - Recovery from the zero state of both loops
-     - 110 us
+     - 116 us
      - no settled value
-     - 178 us
+     - 184 us
      - at most 200 us
    * - Recovery after 50 us at 0.8 V
-     - 389 us
+     - 377 us
      - no settled value
-     - 357 us
+     - 346 us
      - at most 200 us
 
-The first two rows come from run plots (startup), the others from run corners (startup_zero_bias,
-startup_zero_source, startup_zero_both and startup_dip), all with the extracted core. The flag also
-toggles while the supply ramps, and those early releases read near 0 %. Slow ramps were run once on the
+Every row comes from run start-up, with the extracted core. The loop's current is read through a
+buffered replica of its pfet mirror, and at both releases of each run it reads 0 %: the flag crosses
+its inverter's threshold before the loop carries current. The figure above is from run plots, on the
+same start-up block, when the replica still hung on pb. Slow ramps were run once on the
 commit after 3c40cbe (``signoff sim crossings/virna_crossings.toml startup_ramp``, design notes, section
 Crossings). After a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and ss_cold, and after
 a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end.
@@ -473,16 +480,18 @@ a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end.
 Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
 project's pending list:
 
-- startup at ss_cold, 382 us. The bias flag's low level follows vb up to the threshold of the flag
+- startup at ss_cold, 339 us. The bias flag's low level follows vb up to the threshold of the flag
   inverter at 1.6 V, so the kick throttles itself.
-- startup_zero_bias and startup_zero_both at ss_cold, no settled value, because the bias flag chatters
-  for the same reason (14 releases in each run).
-- startup_dip at every corner, 389 us at tt and 357 us at ff_hot and no settled value at ss_cold. The dip
-  leaves pg and ng far from their values and no flag fires.
+- startup_zero_bias at ss_cold (373 us) and ff_hot (213 us), and startup_zero_both at ss_cold, no
+  settled value, for the same reason.
+- startup_dip at every corner, 377 us at tt and 346 us at ff_hot and no settled value at ss_cold. The dip
+  leaves pg and ng far from their values.
 - startup at the crossings, 208 to 363 us at ff and fs at both supply ends and at ss, 1.6 V, 70 C, and
   no settled value at sf and at ss with low passives at 1.6 V, 0 C (run crossings).
 
-The design notes record the attempts on the bias flag (section Bias flag at ss_cold).
+The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
+a pilot loop, not kept), and the design document the start-up budget that a new block has to meet
+(section Start-up budget).
 
 A change of trim code is a mode change without a row. The DAC units are steered between the output and
 vss and never switch off, so a code change does not disturb pg through their gate charge. The settling

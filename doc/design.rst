@@ -62,9 +62,12 @@ Start-up (virna_startup)
   the M1 current, so it falls when the source loop is off while the bias loop runs, and only then an
   nfet stack pulls pg down. Starting the source loop from pg keeps the sinks from running away while
   the bias loop is still dead. Once both flags sit at the rails, the block draws 0.25 to 0.53 nA (row
-  startup_current). The startup bench prints the peak sink current over the final one, the number of
-  kicks and the bias loop's current at each release as a share of its final value, read through a
-  pfet replica on pb.
+  startup_current). The start-up benches print the peak sink current over the final one, the number of
+  kicks and releases of the bias flag, the bias loop's current at each release as a share of its final
+  value (read through a buffered replica of the pfet mirror, which loads no node of the loop), pc at
+  each release, and the flags' smallest distance from the threshold of a copy of the flag inverter,
+  swept in the same run (flag_margin_v); the dip bench adds the kicks after the dip, and the rejection
+  bench counts the flags' kicks during the ripple.
 
 Changes from the 0.35 um original
 ---------------------------------
@@ -167,7 +170,9 @@ released at 109 % of the final current (e_land = 0.09) 25 us after the ramp at f
 loop's zero state, which the budget puts at 25 + 112 us; it read 198 us, and the 61 us between the two
 were the ng tail, because ng overshot to 0.83 V against 0.59 V. The pc and ng tails were not measured
 on their own at every corner. Shorter mirror pfets, the last lever of the plan for tau, were not
-tried, because the landing, not tau, is what the landed block lacks.
+tried, because the landing, not tau, is what the landed block lacks. The loop figures above were read
+again, unchanged, in the clean-clone CI run at 9c5f50b, which took 975 s on 8 cores (``.ci/run`` with
+an empty HOME, two crossing simulations sharing the machine).
 
 Layout of the core
 ------------------

@@ -39,7 +39,7 @@ and there is no OpenROAD flow to run.
 ## Results
 
 Every figure below comes from `signoff run signoff/virna.toml` in the run of `.ci/run` on a clean clone
-at commit 3efe49d. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
+at commit 9c5f50b. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
 start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists with
 junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
 compliance ends. The rows up to the model are those of the specification, in the 20 nA range with the
@@ -57,16 +57,16 @@ range devices present.
 | trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.99 % (worst sample) | | | met |
 | line: 1.6 to 2.0 V | at most 1 %/V | 0.52 | 0.60 | 0.45 | met |
 | psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 41.4 | 40.2 | 44.0 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 73 us | 359 us | 152 us | pending |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 75 us | 339 us | 175 us | pending |
 | startup_current: start-up block once settled | at most 1 nA | 0.36 | 0.25 | 0.52 | met |
 | supply: total at mid trim, sinks included | at most 400 nA | 348 nA | | | met |
 | noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.158 % | 0.159 % | 0.153 % | met |
 | model: model against transistors, 0 to 70 C | at most 3 % | 0.087 % | 0.093 % | 0.066 % | met |
 | loop_return_ratio: bias loop at vb | at most 0.65 | 0.637 | 0.649 | 0.622 | met |
-| startup_zero_bias: from the bias loop's zero state | at most 200 us | 143 us | fails the 0.5 % drift rule | 206 us | pending |
-| startup_zero_source: from the source loop's zero state | at most 200 us | 81 us | 95 us | 87 us | met |
-| startup_zero_both: from both zero states | at most 200 us | 108 us | fails the drift rule | 180 us | pending |
-| startup_dip: after 50 us at 0.8 V | at most 200 us | 388 us | fails the drift rule | 355 us | pending |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 154 us | 373 us | 213 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 80 us | 94 us | 88 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 116 us | fails the 0.5 % drift rule | 184 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 377 us | fails the drift rule | 346 us | pending |
 | range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.5 nA | met |
 | range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 268 | met |
 | range_line: 100 nA range | at most 1 %/V | 0.49 | 0.56 | 0.41 | met |
@@ -83,16 +83,25 @@ block with its source on vss, is caught by the model row at ff_hot (24.7 %).
 The drawn core passes `signoff run signoff/virna_core.toml` in the same CI run: DRC (KLayout deck and
 Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own current through one
 finger of its pg mirror (extracted layout). The loop bench also prints the closed-loop time constant of
-the bias loop, 67 to 77 us (design target 35 us), and the startup bench the peak sink current over the
-final current, 1.07 at tt, 1.00 at ss_cold and 2.63 at ff_hot against the design target of 2.
+the bias loop, 71.3, 77.5 and 67.1 us at tt, ss_cold and ff_hot (design target 45 us), the pole of pb
+with vb held, 21.0, 21.9 and 20.5 us (design target 10 us), of vb with pb held (7.1 to 7.3 us) and of pc
+(23.7 to 25.1 us), and the sinks' gain on the loop's current (2.51 to 2.81). The startup bench prints
+the peak sink current over the final current, 1.08 at tt, 1.00 at ss_cold and 2.71 at ff_hot against
+the design target of 2, and the flags' smallest distance from the flag inverter's threshold, 0.15,
+0.18 and 0.07 V against the design target of 0.3 V. The dip bench counts 0, 0 and 1 kicks after the
+dip, and the rejection bench no kick during the ripple.
 
 The start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold of its
-inverter at 1.6 V, and the dip is not yet detected at all. startup_zero_bias also misses at ff_hot by
-6 us since the range devices were added. These rows stand on the pending list, and doc/design_notes.rst
-records the attempts.
+inverter at 1.6 V, so the kick stops before the loop carries current, and the dip is not detected at
+tt or ss_cold. startup_zero_bias also misses at ff_hot by 13 us. doc/design.rst (section Start-up
+budget) derives from the loop's poles how close to its final current a start-up block has to land the
+bias loop. A block with a pilot copy of the loop met the ramp row at the three corners in scratch runs,
+but its latched flags gave the circuit operating points with the kicks on, on which temperature sweeps
+of mismatch samples fell, so it was not kept (doc/design_notes.rst, section Start-up with a pilot
+loop, not kept). These rows stand on the pending list after three recorded attempts.
 
-The whole CI run took 1117 s on 8 cores while other simulations shared the machine, and ends in SIGNOFF
-OPEN for virna, with every failing item on the pending list, and SIGNOFF PASS for virna_core.
+The whole CI run took 975 s on 8 cores while two crossing simulations shared the machine, and ends in
+SIGNOFF OPEN for virna, with every failing item on the pending list, and SIGNOFF PASS for virna_core.
 
 ## Use
 
@@ -122,4 +131,4 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 1117 s on 8 cores at 3efe49d.
+beside the shared documents, with an empty HOME, it took 975 s on 8 cores at 9c5f50b, with two crossing simulations sharing the machine.
