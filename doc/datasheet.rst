@@ -197,7 +197,7 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - 75
      - 75
      - 339
-     - 208 to 363, and no settled value at two crossings
+     - 118 to 398 (``make crossings`` at 9c5f50b)
      - us
      - at most 200 (unmet)
      - start-up
@@ -472,10 +472,9 @@ settled value when the current at 600 us lies outside 14 to 28 nA or moves by mo
 Every row comes from run start-up, with the extracted core. The loop's current is read through a
 buffered replica of its pfet mirror, and at both releases of each run it reads 0 %: the flag crosses
 its inverter's threshold before the loop carries current. The figure above is from run plots, on the
-same start-up block, when the replica still hung on pb. Slow ramps were run once on the
-commit after 3c40cbe (``signoff sim crossings/virna_crossings.toml startup_ramp``, design notes, section
-Crossings). After a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and ss_cold, and after
-a 1 ms ramp they settle 152 us (tt) and 314 us (ss_cold) after its end.
+same start-up block, when the replica still hung on pb. Slow ramps were run at bdb31b5 (``signoff sim crossings/virna_crossings.toml startup_ramp``, design
+notes, section Crossings). After a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and
+ss_cold, and after a 1 ms ramp they settle 127 us (tt) and 269 us (ss_cold) after its end.
 
 Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
 project's pending list:
@@ -486,8 +485,8 @@ project's pending list:
   settled value, for the same reason.
 - startup_dip at every corner, 377 us at tt and 346 us at ff_hot and no settled value at ss_cold. The dip
   leaves pg and ng far from their values.
-- startup at the crossings, 208 to 363 us at ff and fs at both supply ends and at ss, 1.6 V, 70 C, and
-  no settled value at sf and at ss with low passives at 1.6 V, 0 C (run crossings).
+- startup at six of the nine crossings, 202 to 398 us (``make crossings`` at 9c5f50b, design notes,
+  section Crossings).
 
 The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
 a pilot loop, not kept), and the design document the start-up budget that a new block has to meet

@@ -211,6 +211,16 @@ no row on slow ramps. An earlier run on the resized schematic found the core at 
 operating point of the tc, line and psrr benches at fs, 1.6 V, 0 C; with the split start-up and the
 extracted core those benches start there.
 
+``make crossings`` ran again on commit 9c5f50b (the landed start-up block, extracted core), and its
+table is in build/crossings/table.md. Function, tc (213 to 271 ppm/C), line (0.43 to 0.80 %/V) and
+psrr (39.0 to 46.0 dB) meet their rows at every crossing. The startup row reads 118 to 398 us: it is met
+at ff, 2.0 V, 0 C (199.7 us), sf, 2.0 V, 70 C (118 us) and ff with high passives (177 us), and misses at
+the other six, worst at sf, 1.6 V, 0 C (398 us), and stays listed. The four slow ramps of that run gave
+no value, because their deck did not yet sweep the flag inverter that the start-up measurement reads;
+with the deck mended, ``signoff sim crossings/virna_crossings.toml startup_ramp`` at bdb31b5 (the same
+circuit) read 127 us (tt) and 269 us (ss_cold) after the end of a 1 ms ramp, and 0 us after a 10 ms
+ramp at both, with 0.25 to 0.36 nA of start-up current.
+
 Operating points after the resize
 ---------------------------------
 
