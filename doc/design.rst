@@ -160,15 +160,16 @@ tt again at 1684ba3, the same figures):
 
 The budget decides the release: the bias kick must stop on the level of the loop's own current,
 within about 10 % of its final value, which puts tau ln(G e_land / 0.05) at 119, 125 and 116 us and
-leaves 75 to 84 us for t_land and the tails. A kick that stops when the loop first carries current, as
-the landed block's does, leaves e_land near 1 and the root term alone near 280 us. The root term
+leaves 75 to 84 us for t_land and the tails. A kick that stops before the loop carries current, as
+the landed block's does, leaves e_land near 1 and the root term alone at 270 to 304 us. The root term
 carries the row at ss_cold, where tau is longest and the landed block also stops early: startup reads
 75, 339 and 175 us at tt, ss_cold and ff_hot (``signoff sim`` of the bench at each corner at 1684ba3),
 with release_pct 0 % at both of its releases, that is the flag crosses its inverter's threshold while
 the loop replica carries nothing. The pilot block of the design notes (section Start-up with a pilot loop, not kept)
-released at 109 % of the final current (e_land = 0.09) 25 us after the ramp at ff_hot from the bias
+released at 109 % of the final current (e_land = 0.09) 25 us after the start at ff_hot from the bias
 loop's zero state, which the budget puts at 25 + 112 us; it read 198 us, and the 61 us between the two
-were the ng tail, because ng overshot to 0.83 V against 0.59 V. The pc and ng tails were not measured
+were the tails of ng and pg: ng's kick drove it to 0.83 V at 20 us against a final 0.59 V, and pg was
+still 18 mV under its final value at 50 us. The pc and ng tails were not measured
 on their own at every corner. Shorter mirror pfets, the last lever of the plan for tau, were not
 tried, because the landing, not tau, is what the landed block lacks. The loop figures above were read
 again, unchanged, in the clean-clone CI run at 9c5f50b, which took 975 s on 8 cores (``.ci/run`` with

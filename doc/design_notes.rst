@@ -297,14 +297,14 @@ tt, ss_cold and ff_hot, from the source loop's zero state in 177, 179 and 171 us
 in 183, 171 and 208 us, from both in 103, 158 and 206 us, and after the dip in 162, 256 and 170 us,
 with 0.18, 0.15 and 0.39 nA of settled start-up current. ``signoff sim`` of startup_zero_bias at
 ff_hot on this block read 198 us, a release at 109 % of the final bias current and every flag at its
-running level by 29 us; the rest of the time is ng, which its kick drove to 0.83 V against a final
-0.59 V while pg was still 0.2 V low.
+running level by 29 us; the rest of the time is the tails of ng and pg: ng's kick drove it to 0.83 V
+at 20 us against a final 0.59 V, and pg was still 18 mV under its final value at 50 us.
 
 Cause of the failure: the latched flags give the whole circuit operating points with the kicks on and
 the sinks near zero. In ``signoff sim`` of the tc bench at tt, 28 of the 160 sink values of the 40
 mismatch samples came from such a point at one temperature step (sample 31 at 20 C carried 9 pA). A
-transient started from that point was back at the running current within 200 us, so the point is not
-stable, but the temperature sweeps fall on it when Newton's method fails at a step and gmin stepping
+transient started from that point was within 12 % of the running current at 200 us and within 0.3 %
+at 500 us, so the point is not stable, but the temperature sweeps fall on it when Newton's method fails at a step and gmin stepping
 takes over. Hints on the flags and on the loop nodes took it down to 4 values, all from one sample at
 0 C, where no solution was found from the hint and the transient operating point ended with the loops
 off; a sweep from 70 C down gave 16, and range_tc read 19142 ppm/C at tt with the hints. No fix was

@@ -298,7 +298,7 @@ at one corner at 1684ba3 (extracted core) unless the row says otherwise.
    * - X8
      - moderate
      - ng has no detector, and its recovery after the dip is slow.
-     - ng's tail is a term of the start-up budget; the pilot block kicked ng from pg, and its overshoot
-       carried 61 us of the 198 us at ff_hot from the bias loop's zero state. The landed block does not
+     - ng's tail is a term of the start-up budget; the pilot block kicked ng from pg, and ng's overshoot
+       with pg's tail carried 61 us of the 198 us at ff_hot from the bias loop's zero state. The landed block does not
        kick ng.
      - startup_dip at every corner (above)
