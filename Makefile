@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/virna.toml
-BENCHES := function tc trim line psrr startup startup_zero_bias startup_zero_source startup_zero_both startup_dip supply noise \
+BENCHES := function tc trim line psrr startup startup_zero_bias startup_zero_source startup_zero_both startup_dip startup_return supply noise \
   range_function range_tc range_line range_change range_ng range_idle
 
 .PHONY: all table sizing check test clean crossings $(addprefix sim-,$(BENCHES))

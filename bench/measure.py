@@ -249,6 +249,27 @@ def flag_margin(time, flags, threshold, event, delay=2e-6, window=100e-6):
     return min(margins)
 
 
+def return_end(time, supply, floor=0.1, level=0.999):
+    # end of the supply's return from off: the first time after its last sample under floor of the
+    # final level that it comes within 0.1 % of that level; it must have run at that level before
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    final = float(supply[-1])
+    if final <= 0:
+        raise MeasureError("supply is not positive at the end of the record")
+    low = np.nonzero(supply < floor * final)[0]
+    if len(low) == 0 or not np.any(supply[:low[-1]] >= level * final):
+        raise MeasureError(f"supply never falls under {floor * 100:.0f} % of its level after running")
+    up = np.nonzero(supply[low[-1]:] >= level * final)[0]
+    if len(up) == 0:
+        raise MeasureError("supply does not return to its final level")
+    upper = low[-1] + up[0]
+    lower = upper - 1
+    target = level * final
+    share = (target - supply[lower]) / (supply[upper] - supply[lower])
+    return float(time[lower] + share * (time[upper] - time[lower]))
+
+
 def release_pct(time, replica, at, event, reference=600e-6):
     final = float(np.interp(event + reference, time, replica))
     if final <= 0:
@@ -388,11 +409,15 @@ def bench_trim(folder, step, first):
 
 
 def bench_startup(folder, event, startup_current, dip=None):
+    # an event of None is the end of the supply's return from 0 V, read from its record
     inverter = read_table(os.path.join(folder, "flag_inverter.txt"), ("flag_in", "flag_out"))
     threshold = switching_threshold(inverter["flag_in"], inverter["flag_out"])
-    columns = SINKS + ("istartup", "ireplica") + LOOP_NODES + tuple(FLAGS)
+    returned = event is None
+    columns = SINKS + ("istartup", "ireplica") + LOOP_NODES + tuple(FLAGS) + (("supply",) if returned else ())
     table = read_table(os.path.join(folder, "startup.txt"), columns)
     time = table["time"]
+    if returned:
+        event = return_end(time, table["supply"])
     currents = [table[name] for name in SINKS]
 
     figures = [f"settle_us = {settle_us(time, currents, event):.2f}",
@@ -408,6 +433,8 @@ def bench_startup(folder, event, startup_current, dip=None):
         figures.append(f"release_pct = {release_pct(time, table['ireplica'], at, event):.1f}")
     for at in releases:
         figures.append(f"pc_release_v = {float(np.interp(at, time, table['pc'])):.4f}")
+    if returned:
+        figures.append(f"return_end_us = {event * 1e6:.2f}")
     if dip is not None:
         fires, _ = flag_edges(time, table[BIAS_FLAG], threshold, dip, FLAGS[BIAS_FLAG])
         figures.append(f"kicks_after_dip = {len(fires)}")
@@ -479,7 +506,8 @@ def main(argv):
     elif bench == "startup":
         options = argv[3:]
         dip = float(options[options.index("--dip") + 1]) if "--dip" in options else None
-        bench_startup(folder, float(argv[2]), "--current" in options, dip)
+        event = None if argv[2] == "return" else float(argv[2])
+        bench_startup(folder, event, "--current" in options, dip)
     elif bench == "supply":
         bench_supply(folder)
     elif bench == "noise":

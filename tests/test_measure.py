@@ -376,6 +376,55 @@ def test_startup_main_reads_the_dip_option(tmp_path):
     assert "startup_na" not in printed
 
 
+def supply_return(time, off=20e-6, supply=1.8):
+    # up in 10 us, down in 10 us from 400 us, off for off, back in 10 us
+    return np.interp(time, [0, 10e-6, 400e-6, 410e-6, 410e-6 + off, 420e-6 + off],
+                     [0, supply, supply, 0, 0, supply])
+
+
+def test_return_end_of_the_supply_record():
+    time = np.linspace(0, 1.7e-3, 17001)
+    assert measure.return_end(time, supply_return(time)) == pytest.approx(440e-6, abs=0.05e-6)
+    assert measure.return_end(time, supply_return(time, off=1e-3, supply=1.6)) == pytest.approx(1.42e-3, abs=0.05e-6)
+    # a return from half the supply is a dip, not a return from 0 V
+    dip = np.interp(time, [0, 10e-6, 400e-6, 401e-6, 450e-6, 451e-6], [0, 1.8, 1.8, 0.9, 0.9, 1.8])
+    with pytest.raises(measure.MeasureError):
+        measure.return_end(time, dip)
+    with pytest.raises(measure.MeasureError):
+        measure.return_end(time, supply_return(time) - 1.8)
+    # a power-up alone has no return
+    with pytest.raises(measure.MeasureError):
+        measure.return_end(time, np.interp(time, [0, 10e-6], [0, 1.8]))
+    # a record that ends while the supply is off
+    short = time[time < 425e-6]
+    with pytest.raises(measure.MeasureError):
+        measure.return_end(short, supply_return(short))
+
+
+def test_startup_return_times_from_the_supply(tmp_path):
+    # the sinks sit at three times their current up to 550 us, 110 us after the return
+    time = np.linspace(0, 1.661e-3, 16611)
+    columns = startup_columns(time)
+    current = np.where(time < 550e-6, 60e-9, 20e-9)
+    columns.update({name: current for name in measure.SINKS})
+    columns["supply"] = supply_return(time)
+    write_columns(os.path.join(str(tmp_path), "startup.txt"), time, columns)
+    write_inverter(os.path.join(str(tmp_path), "flag_inverter.txt"))
+    script = os.path.join(os.path.dirname(__file__), "..", "bench", "measure.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    command = [sys.executable, script, "startup", "return", "--dip", "400e-6"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = printed_figures(result.stdout)
+    assert printed["return_end_us"] == pytest.approx([440.0], abs=0.05)
+    assert printed["settle_us"] == pytest.approx([110.0], abs=0.3)
+    del columns["supply"]
+    write_columns(os.path.join(str(tmp_path), "startup.txt"), time, columns)
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
 def test_switching_threshold_of_an_inverter():
     for threshold, supply in ((0.72, 1.8), (0.6, 1.6), (1.1, 2.0)):
         source = np.linspace(0, supply, 401)
