@@ -39,6 +39,11 @@ build/crossings/logs/%.log:
 	@cd build/crossings/tree && signoff sim $(CROSSINGS_CONFIG) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 	  --samples 0 -j 1 --out ../runs/$* > ../logs/$*.log 2>&1; echo "signoff exit $$?" >> ../logs/$*.log
 
+# the supply's return from 0 V after other off times at tt; not run in CI
+.PHONY: startup-return-offs
+startup-return-offs: layout
+	signoff sim $(CONFIG) startup_return --corner tt --at off=1e-6,200e-6,1e-3 -j 3 --out build/startup_return_offs
+
 sizing:
 	$(PYTHON) -m sizing
 	$(PYTHON) -m sizing.circuit
