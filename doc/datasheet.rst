@@ -194,17 +194,17 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - at least 20
      - corners (psrr)
    * - Start-up, within 5 % after a 10 us ramp
-     - 75
-     - 75
-     - 339
-     - 118 to 398 (``make crossings`` at 9c5f50b)
+     - 71
+     - 71
+     - 378
+     - 118 to 398 (``make crossings`` at 9c5f50b, before the supply-rise detector)
      - us
      - at most 200 (unmet)
      - start-up
    * - Start-up circuit current, settled
-     - 0.25
-     - 0.36
-     - 0.52
+     - 0.27
+     - 0.38
+     - 0.61
      -
      - nA
      - at most 1
@@ -262,13 +262,17 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
      - b684944
      - extracted core, other blocks schematic
    * - plots
-     - ``make datasheet-plots``, which runs the same command for tc, line, trim and startup
-     - 53680d1
+     - ``make datasheet-plots``, which runs the same command for tc, line, trim and startup; the startup
+       figure was redrawn at 95dbcde by that script's startup run and plot alone
+     - 53680d1, startup 95dbcde
      - extracted core, other blocks schematic
    * - start-up
-     - ``signoff sim signoff/virna.toml BENCH --corner CORNER -j 1``, one run for each start-up bench
-       and corner
-     - 1684ba3
+     - ``signoff run signoff/virna.toml``, the start-up rows
+     - 95dbcde
+     - extracted core, other blocks schematic
+   * - start-up offs
+     - ``make startup-return-offs``
+     - 95dbcde
      - extracted core, other blocks schematic
    * - mismatch
      - ``signoff sim signoff/virna.toml BENCH --corner tt -j 2 --out build/signoff/virna.sim.BENCH_mismatch``
@@ -409,25 +413,30 @@ The chosen code at tt is 8, where the worst sink reads 2.08 % under 20 nA.
 Start-up and mode behaviour
 ---------------------------
 
-VIRNA has no enable pin and starts by itself when vdd rises. virna_startup watches each loop with a flag
-of its own. The bias flag is pulled down by an nfet whose gate is pb and whose source is vb, which
-conducts in the zero state without any loop current. While that flag is low, long pfets inject into the
-diodes nb and vb, and the flag rises within microseconds of pb falling, which ends the kick. The source
-loop is started by a pull-down on pg, enabled only while the bias flag is high and the source flag is
-low. Once both flags sit at the rails the block draws the start-up circuit current of the electrical
-table. The start-up time after a 10 us ramp is given there, and the figure below shows the waveforms.
+VIRNA has no enable pin and starts by itself when vdd rises, from 0 V or from a supply that has fallen
+to 0 V and left charge on the loop nodes. virna_startup watches each loop with a flag of its own. The
+bias flag is pulled down by an nfet whose gate is pb and whose source is vb, which conducts in the zero
+state without any loop current. While that flag is low, long pfets inject into the diodes nb and vb,
+and the flag rises within microseconds of pb falling, which ends the kick. The source loop is started
+by a pull-down on pg, enabled only while the bias flag is high and the source flag is low. A third
+detector answers the rise of the supply itself: while vdd rises it pulls pc, the gate of every pfet
+cascode, to vss and holds the bias flag low, so both kicks fire after a return from 0 V even where pb
+and pg have kept enough charge to read as running. It carries no current at DC, and the 50 mV ripple of
+the rejection bench fires nothing. Once both flags sit at the rails the block draws the start-up
+circuit current of the electrical table. The start-up time after a 10 us ramp is given there, and the
+figure below shows the waveforms.
 
 .. figure:: datasheet_startup.png
 
    Sink current after the end of a 10 us supply ramp at the three corners, with the band of 5 % around
    the value at 600 us and the settling time of the startup row. Run plots (startup), extracted core.
 
-The start-up benches also print the peak current, the kicks and the recovery from forced states. A
-recovery case either forces the zero state of a loop through the operating point with the flags left
-high and is timed from the start, or dips the supply to 0.8 V for 50 us and is timed from the end of the
-dip. A run has no
-settled value when the current at 600 us lies outside 14 to 28 nA or moves by more than 0.5 % up to
-1.2 ms.
+The start-up benches also print the peak current, the kicks and the recovery from forced states and
+supply events. A recovery case either forces the zero state of a loop through the operating point with
+the flags left high and is timed from the start, or dips the supply to 0.8 V for 50 us, or takes it to
+0 V in 10 us, holds it there for 20 us and ramps it back in 10 us, and is timed from the end of the
+supply event. A run has no settled value when the current at 600 us lies outside 14 to 28 nA or moves by
+more than 0.5 % up to 1.2 ms.
 
 .. list-table::
    :header-rows: 1
@@ -439,9 +448,9 @@ settled value when the current at 600 us lies outside 14 to 28 nA or moves by mo
      - ff_hot
      - Limit
    * - Peak sink current over final, after the ramp
-     - 1.08
-     - 1.003
-     - 2.71
+     - 1.05
+     - 1.00
+     - 2.87
      - 2 (design target)
    * - Bias loop current at each release, share of final
      - 0 %
@@ -449,48 +458,61 @@ settled value when the current at 600 us lies outside 14 to 28 nA or moves by mo
      - 0 %
      -
    * - Recovery from the bias loop's zero state
-     - 154 us
-     - 373 us
-     - 213 us
+     - 173 us
+     - 367 us
+     - 224 us
      - at most 200 us
    * - Recovery from the source loop's zero state
-     - 80 us
+     - 79 us
      - 94 us
-     - 88 us
+     - 87 us
      - at most 200 us
    * - Recovery from the zero state of both loops
-     - 116 us
+     - 117 us
      - no settled value
-     - 184 us
+     - 189 us
      - at most 200 us
    * - Recovery after 50 us at 0.8 V
-     - 377 us
-     - no settled value
-     - 346 us
+     - 217 us
+     - 290 us
+     - 164 us
      - at most 200 us
+   * - Recovery after 20 us at 0 V
+     - 169 us
+     - 112 us
+     - 187 us
+     - at most 200 us (met)
 
-Every row comes from run start-up, with the extracted core. The loop's current is read through a
-buffered replica of its pfet mirror, and at both releases of each run it reads 0 %: the flag crosses
-its inverter's threshold before the loop carries current. The figure above is from run plots, on the
-same start-up block, when the replica still hung on pb. Slow ramps were run at bdb31b5 (``signoff sim crossings/virna_crossings.toml startup_ramp``, design
-notes, section Crossings). After a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and
-ss_cold, and after a 1 ms ramp they settle 127 us (tt) and 269 us (ss_cold) after its end.
+Every row comes from run start-up, with the extracted core. The peak sink current from the bias loop's
+zero state reads 17 at tt and 69 at ff_hot (17 and 66 before the supply-rise detector). The loop's
+current is read through a buffered replica of its pfet mirror, and at every release after the ramp it
+reads 0 %: the flag crosses its inverter's threshold before the loop carries current. At tt the return
+from 0 V was also run after other off times (``make startup-return-offs``, run start-up offs): the sinks
+settle 200.11 us after the return when the supply was off for 1 us, 198.03 us after 200 us and 63.37 us
+after 1 ms. The 1 us case misses the 200 us of the start-up row by 0.11 us, because the fall pulls ns
+below vss and the source loop restarts only when ns comes back. The figure above is from run plots.
+Slow ramps were run at bdb31b5, before the supply-rise detector (``signoff sim
+crossings/virna_crossings.toml startup_ramp``, design notes, section Crossings). After a 10 ms ramp the
+sinks were within 5 % when the ramp ends at tt and ss_cold, and after a 1 ms ramp they settled 127 us
+(tt) and 269 us (ss_cold) after its end.
 
 Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
 project's pending list:
 
-- startup at ss_cold, 339 us. The bias flag's low level follows vb up to the threshold of the flag
+- startup at ss_cold, 378 us. The bias flag's low level follows vb up to the threshold of the flag
   inverter at 1.6 V, so the kick throttles itself.
-- startup_zero_bias at ss_cold (373 us) and ff_hot (213 us), and startup_zero_both at ss_cold, no
+- startup_zero_bias at ss_cold (367 us) and ff_hot (224 us), and startup_zero_both at ss_cold, no
   settled value, for the same reason.
-- startup_dip at every corner, 377 us at tt and 346 us at ff_hot and no settled value at ss_cold. The dip
-  leaves pg and ng far from their values.
-- startup at six of the nine crossings, 202 to 398 us (``make crossings`` at 9c5f50b, design notes,
-  section Crossings).
+- startup_dip at tt (217 us) and ss_cold (290 us). The supply-rise detector restarts the bias loop at
+  the dip's return, but pg comes back above its value with the source flag high, so the source loop and
+  ng recover slowly.
+- the return from 0 V after 1 us off at tt, 200.11 us.
+- startup at six of the nine crossings, 202 to 398 us (``make crossings`` at 9c5f50b, before the
+  supply-rise detector, design notes, section Crossings).
 
 The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
-a pilot loop, not kept), and the design document the start-up budget that a new block has to meet
-(section Start-up budget).
+a pilot loop, not kept) and on the return from 0 V (section Supply back from 0 V), and the design
+document the start-up budget that a new block has to meet (section Start-up budget).
 
 A change of trim code is a mode change without a row. The DAC units are steered between the output and
 vss and never switch off, so a code change does not disturb pg through their gate charge. The settling
@@ -705,6 +727,8 @@ the previous section.
 
 The figures assume vdd fed through 20 ohms with no decoupling capacitor outside the block. Inside,
 virna_filter places 0.8 pF of MIM from pg to vdd and 3.2 pF from ng to vss. Decoupling on vdd that keeps
-the supply from dipping is worthwhile, because a dip to 0.8 V is not detected and recovers slowly (see
-Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
+the supply from dipping is worthwhile. A dip to 0.8 V for 50 us fires the supply-rise detector at its
+return, but the sinks take 164 to 290 us to recover, over the start-up row's 200 us at tt and ss_cold.
+A supply that falls to 0 V for 20 us recovers within 112 to 187 us, and at tt within 200.11 us after
+1 us off (see Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
 code 8, as if the loads hang on the same rail.

@@ -316,3 +316,81 @@ block and its benches are on the branch startup-pilot-attempt.
 With this, the startup, startup_zero_bias, startup_zero_both and startup_dip rows have three recorded
 attempts (the weaker pull-down in the flag inverter and the full-swing detector of the section Bias
 flag at ss_cold, and the pilot loop) and stay on the pending list with the landed block's figures.
+
+Supply back from 0 V
+--------------------
+
+The start-up benches began from 0 V with every node discharged, dipped the supply only to 0.8 V, or
+forced pb or pg to vdd, which the dead detectors see. None brought the supply back from 0 V after the
+circuit had run. The startup_return bench does: it powers the circuit, takes the supply to 0 V in 10 us
+from 400 us, holds it there for 20 us and ramps it back in 10 us, and times the sinks from the end of
+that ramp. On the landed block the row had no settled value at tt, ss_cold or ff_hot (``signoff sim`` of
+startup_return at e9144f0, extracted core). With the inner nodes saved at tt, the sinks sat at 0.72 nA
+at the end of the ramp with pb at 0.65 V, vb at 0.79 V, pc at 1.58 V and pg at 1.06 V, and at 0.15 nA
+1.2 ms later. vb and nb keep part of their charge while the supply is off, and pc comes back near the
+supply, so every pfet cascode of the core and the DAC is off. pb and pg sit low enough that both flag
+pull-ups read their loops as running, and the bias dead detector (gate pb, source vb) conducts only with
+pb a threshold above vb. Neither flag fired, and the loop nodes leaked towards their operating point
+over milliseconds.
+
+Six changes were run on startup_return at the three corners (``signoff sim`` on e9144f0 with the changed
+start-up block, extracted core):
+
+1. The start-up window with a pilot core, the block of the plan's section on the pilot attempt (window
+   capacitor opened by the supply's rise and by a pc-over-vb detector, a pilot at 20 times the core's
+   bias aspect ratios tied to the core, ng and ncas landed from a coded DAC copy, a netlist of 740 lines
+   typed out by a script). It returned in 78, 58 and 125 us, and met every other start-up row in
+   transients at tt, ss_cold and ff_hot (startup 84 to 90 us, the zero states 24 to 96 us, the dip 72 to
+   85 us, 0.12 to 0.31 nA settled). It was not kept, because ngspice finds no operating point of the
+   whole circuit: gmin and source stepping fail at 0 C and 27 C at tt, and the transient operating point
+   then stops 10 us into the start-up, with the window open and the sinks at 0.1 nA. A tc run at tt was
+   still running after 8 minutes, falling back on that transient at its temperature steps. A full
+   nodeset of the settled state converged at once, so the running state is a solution, but Newton's
+   homotopies do not reach it. With the window's closing current switched off, gmin stepping converged
+   again, so the path that they cannot follow runs through the window's close. A transient operating
+   point long enough to settle costs about 30 s a temperature step, which the tc sweeps of 40 samples
+   cannot carry.
+2. Cascodes on pc in both flag pull-ups, and a detector that holds the bias flag at vss while pc is an
+   lvt threshold above vb: 308, 376 and 275 us. The bias kick ran until pc fell enough for the cascoded
+   replica to conduct, so at tt the bias loop stood at 2.6 times its final current at the release and
+   the sinks peaked at 10.9 times theirs. The startup row had no settled value at ss_cold.
+3. The same detector pulling pc to vss, flags as landed: 286, 293 and 314 us. At tt the bias loop came
+   back from its kept charge at 64 % of its current and relaxed with its 71 us time constant, and the
+   source loop waited for ns, which the fall had pulled to -0.14 V, until about 55 us after the ramp.
+4. The pc pull-down and the detector also holding the bias flag at vss, so that the bias kick and then
+   the source kick fire: 221, 202 and 183 us. The detector's output fell through a w=0.42 l=20 nfet on
+   nb, so at tt the bias kick ran on for 3 us after the ramp, the loop overshot to 1.46 times its
+   current and the sinks to 1.94 times theirs.
+5. That output sink at l=4: 101 us at tt and 146 us at ff_hot, no settled value at ss_cold. There the
+   return leaves pc only 0.55 V above vb, about the lvt threshold at 0 C, and the w=0.42 l=4 detector
+   lost to the stronger sink, so pc was never pulled down.
+6. The fifth change with the detector widened to w=2 l=1: 122, 124 and 59 us. In a full ``signoff run``
+   of that block, three DC rows broke: tc_mismatch read 1368 ppm/C in sample 33, range_tc 1067 ppm/C and
+   range_line 1.07 %/V at ss_cold. At each broken point gmin and source stepping had failed and ngspice
+   had fallen back on a transient operating point, there set to 2 ms with trapezoidal steps, which read
+   up to 8 % off. With the default fallback, which stops 10 us into the start-up, the tc sweep at
+   ss_cold had read -2.8 nA at 40 C. The same decks with the landed block converged without any
+   fallback, and the same block with its devices in another order in the netlist passed that tc sweep.
+   The detector is a DC loop of high gain (pc turns it on, and its output pulls pc down), and the
+   homotopies pass through states where it regulates.
+
+Kept: a detector that answers the supply's rise and has no DC path. The rise couples through a MIM
+capacitor into an lvt diode whose current, mirrored ten times, pulls a flag node down while the supply
+rises; the flag pulls pc to vss and holds the bias flag low, as in the sixth change. It responds to the
+size of the rise, not its slew: the rejection bench's ripple fires nothing. startup_return reads 169,
+112 and 187 us at tt, ss_cold and ff_hot, and the dip, which the detector now answers, 217, 290 and 164
+us against 377 us, a drift and 346 us (``signoff run`` at 95dbcde). ``make startup-return-offs`` at
+95dbcde reads 200.11 us after 1 us off at tt, 198.03 us after 200 us and 63.37 us after 1 ms. After 1 us
+off the fall pulls ns below vss, pg keeps enough charge for the source flag to read its loop as running,
+and the source loop restarts only when ns comes back, 30 to 50 us after the return, so that case misses
+the 200 us by 0.11 us and stands on the pending list.
+
+Even with this block, gmin and source stepping fail at a few points of the DC sweeps (in the run at
+95dbcde, one to three points of range_tc at every corner, of range_line at tt and ss_cold and of
+range_ng at ss_cold), where the landed block converged, so convergence here turns on small changes of
+the netlist. signoff/virna.toml therefore sets ngspice's transient operating point to 2 ms from a supply
+switched on at t = 0, with gear integration, so that the circuit starts and settles as a chip would.
+With a 10 us supply ramp in that setting, every later point of a temperature sweep came out with the
+supply at 0 V. At the two fallback points of range_line at ss_cold the currents are 0.024 and 0.009 %
+under the landed block's, and a 20 ms fallback moved them by 0.002 %, so the transient settles there and
+the difference is not a slow tail. It lifts range_line at ss_cold from 0.56 to 0.62 %/V.

@@ -302,3 +302,21 @@ at one corner at 1684ba3 (extracted core) unless the row says otherwise.
        with pg's tail carried 61 us of the 198 us at ff_hot from the bias loop's zero state. The landed block does not
        kick ng.
      - startup_dip at every corner (above)
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 32 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Run that covers it
+   * - S1
+     - serious
+     - Supply back from 0 V after 20 us: pc returns near vdd, both flags read running, sinks near 1 %.
+     - A pc-over-vb detector pulls pc down and fires the kicks.
+     - startup_return, every corner

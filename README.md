@@ -38,10 +38,10 @@ and there is no OpenROAD flow to run.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/virna.toml` in the run of `.ci/run` on a clean clone
-at commit 9c5f50b. The core (virna_bias and virna_source) is simulated from its extracted layout, and the
-start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists with
-junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
+Every figure below comes from `signoff run signoff/virna.toml` on the circuit, benches and configuration
+of commit 95dbcde. The core (virna_bias and virna_source) is simulated from its extracted layout, and
+the start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists
+with junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
 compliance ends. The rows up to the model are those of the specification, in the 20 nA range with the
 range devices present.
 
@@ -51,25 +51,26 @@ range devices present.
 | function_corners: sink current at mid trim | 14 to 28 nA | 19.59 nA | 18.88 nA | 20.73 nA | met |
 | function_low_supply_hot: the same at 1.6 V, 70 C | 14 to 28 nA | 19.82 nA | 18.92 nA | 20.69 nA | met |
 | tc: box method, 0 to 70 C | at most 500 ppm/C | 228 | 221 | 271 | met |
-| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 420 (worst sample) | | | met |
+| tc_mismatch: 40 samples at tt | at most 500 ppm/C | 433 (worst sample) | | | met |
 | tc_typical (stretch) | at most 300 ppm/C | 228 | | | met |
 | trim: error at the chosen code | at most 5 % | 2.06 % | 0.60 % | 2.64 % | met |
-| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.99 % (worst sample) | | | met |
+| trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.87 % (worst sample) | | | met |
 | line: 1.6 to 2.0 V | at most 1 %/V | 0.52 | 0.60 | 0.45 | met |
-| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 41.4 | 40.2 | 44.0 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 75 us | 339 us | 175 us | pending |
-| startup_current: start-up block once settled | at most 1 nA | 0.36 | 0.25 | 0.52 | met |
+| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 41.5 | 40.2 | 44.1 | met |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 71 us | 378 us | 184 us | pending |
+| startup_current: start-up block once settled | at most 1 nA | 0.38 | 0.27 | 0.61 | met |
 | supply: total at mid trim, sinks included | at most 400 nA | 348 nA | | | met |
-| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.158 % | 0.159 % | 0.153 % | met |
+| noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.157 % | 0.159 % | 0.153 % | met |
 | model: model against transistors, 0 to 70 C | at most 3 % | 0.087 % | 0.093 % | 0.066 % | met |
 | loop_return_ratio: bias loop at vb | at most 0.65 | 0.637 | 0.649 | 0.622 | met |
-| startup_zero_bias: from the bias loop's zero state | at most 200 us | 154 us | 373 us | 213 us | pending |
-| startup_zero_source: from the source loop's zero state | at most 200 us | 80 us | 94 us | 88 us | met |
-| startup_zero_both: from both zero states | at most 200 us | 116 us | fails the 0.5 % drift rule | 184 us | pending |
-| startup_dip: after 50 us at 0.8 V | at most 200 us | 377 us | fails the drift rule | 346 us | pending |
-| range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.5 nA | met |
-| range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 268 | met |
-| range_line: 100 nA range | at most 1 %/V | 0.49 | 0.56 | 0.41 | met |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 173 us | 367 us | 224 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 79 us | 94 us | 87 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 117 us | fails the 0.5 % drift rule | 189 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 217 us | 290 us | 164 us | pending |
+| startup_return: after 20 us at 0 V | at most 200 us | 169 us | 112 us | 187 us | met |
+| range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.4 nA | met |
+| range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 269 | met |
+| range_line: 100 nA range | at most 1 %/V | 0.51 | 0.62 | 0.41 | met |
 | range_up: settling after 20 to 100 nA, codes 8 and 0 | at most 200 us | 98 us | 94 us | 101 us | met |
 | range_down: settling after 100 to 20 nA, codes 8 and 0 | at most 200 us | 72 us | 79 us | 57 us | met |
 
@@ -80,28 +81,42 @@ fitted to the core and the mirror simulated alone at each corner and compared wi
 (doc/design.rst, section Model of errors and noise). Its planted fault, a dead detector in the start-up
 block with its source on vss, is caught by the model row at ff_hot (24.7 %).
 
-The drawn core passes `signoff run signoff/virna_core.toml` in the same CI run: DRC (KLayout deck and
+The drawn core passes `signoff run signoff/virna_core.toml` (run by `.ci/run`): DRC (KLayout deck and
 Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own current through one
 finger of its pg mirror (extracted layout). The loop bench also prints the closed-loop time constant of
-the bias loop, 71.3, 77.5 and 67.1 us at tt, ss_cold and ff_hot (design target 45 us), the pole of pb
-with vb held, 21.0, 21.9 and 20.5 us (design target 10 us), of vb with pb held (7.1 to 7.3 us) and of pc
-(23.7 to 25.1 us), and the sinks' gain on the loop's current (2.51 to 2.81). The startup bench prints
-the peak sink current over the final current, 1.08 at tt, 1.00 at ss_cold and 2.71 at ff_hot against
-the design target of 2, and the flags' smallest distance from the flag inverter's threshold, 0.15,
-0.18 and 0.07 V against the design target of 0.3 V. The dip bench counts 0, 0 and 1 kicks after the
-dip, and the rejection bench no kick during the ripple.
+the bias loop, 71.6, 77.8 and 67.4 us at tt, ss_cold and ff_hot (design target 45 us), the pole of pb
+with vb held, 21.1, 22.0 and 20.7 us (design target 10 us), and the sinks' gain on the loop's current
+(2.51 to 2.81). The startup bench prints the peak sink current over the final current, 1.05 at tt, 1.00
+at ss_cold and 2.87 at ff_hot against the design target of 2, and the flags' smallest distance from the
+flag inverter's threshold, 0.19, 0.18 and 0.16 V against the design target of 0.3 V. The dip bench
+counts 1, 1 and 2 kicks after the dip, and the rejection bench no kick during the ripple.
 
-The start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold of its
-inverter at 1.6 V, so the kick stops before the loop carries current, and the dip is not detected at
-tt or ss_cold. startup_zero_bias also misses at ff_hot by 13 us. doc/design.rst (section Start-up
-budget) derives from the loop's poles how close to its final current a start-up block has to land the
-bias loop. A block with a pilot copy of the loop met the ramp row at the three corners in scratch runs,
-but its latched flags gave the circuit operating points with the kicks on, on which temperature sweeps
-of mismatch samples fell, so it was not kept (doc/design_notes.rst, section Start-up with a pilot
-loop, not kept). These rows stand on the pending list after three recorded attempts.
+startup_return takes the supply to 0 V in 10 us, holds it there for 20 us and ramps it back in 10 us.
+A supply-rise detector in the start-up block pulls pc to vss and fires the kicks while the supply
+rises, because such a return leaves pc near the supply with every pfet cascode off while pb and pg read
+as running. The row is met. Outside CI, `make startup-return-offs` at tt reads 200.11 us after 1 us at
+0 V, 0.11 us over the 200 us, 198.03 us after 200 us and 63.37 us after 1 ms; the 1 us case stands on
+the pending list (doc/design_notes.rst, section Supply back from 0 V).
 
-The whole CI run took 975 s on 8 cores while two crossing simulations shared the machine, and ends in
-SIGNOFF OPEN for virna, with every failing item on the pending list, and SIGNOFF PASS for virna_core.
+The other start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold
+of its inverter at 1.6 V, so the kick stops before the loop carries current. startup_zero_bias also
+misses at ff_hot by 24 us, and startup_dip at tt and ss_cold, where pg comes back above its value with
+the source flag high. doc/design.rst (section Start-up budget) derives from the loop's poles how close
+to its final current a start-up block has to land the bias loop. A block with a pilot copy of the loop
+met the ramp row at the three corners in scratch runs, but its latched flags gave the circuit operating
+points with the kicks on, on which temperature sweeps of mismatch samples fell, so it was not kept
+(doc/design_notes.rst, section Start-up with a pilot loop, not kept). These rows stand on the pending
+list after three recorded attempts.
+
+Where gmin and source stepping both fail on the whole circuit's operating point, signoff/virna.toml has
+ngspice fall back on a 2 ms transient from a supply switched on at t = 0, with gear. In this run that
+fallback served points of range_tc, range_line and range_ng, and signoff notes it for each. range_line
+at ss_cold reads 0.62 %/V against 0.56 %/V before the supply-rise detector, and two of its five points
+came from the fallback, whose currents were 0.01 to 0.024 % under those of the landed block in scratch
+runs of the same decks.
+
+`signoff run signoff/virna.toml` ends in SIGNOFF OPEN for virna, with every failing item on the pending
+list, and SIGNOFF PASS for virna_core.
 
 ## Use
 
@@ -118,7 +133,8 @@ benches at the crossings that CI leaves out (about 17 minutes) and writes build/
 `make layout-plot` redraws doc/virna_core_layout.png, and `make datasheet-plots` reruns the tc, line,
 trim and startup benches at the three corners and redraws the datasheet's figures with doc/plots.py
 (about 6 minutes with the model report, not part of `make test`). `make model-report` runs the model's
-mismatch samples (300 at each corner) and noise into build/model/. spice/virna_mirror.spice is typed out by
+mismatch samples (300 at each corner) and noise into build/model/. `make startup-return-offs` runs the
+return from 0 V at tt after off times of 1 us, 200 us and 1 ms (not part of `make test`). spice/virna_mirror.spice is typed out by
 spice/virna_mirror.py.
 
 ## Tools
