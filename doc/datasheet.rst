@@ -421,7 +421,7 @@ and the flag rises within microseconds of pb falling, which ends the kick. The s
 by a pull-down on pg, enabled only while the bias flag is high and the source flag is low. A third
 detector answers the rise of the supply itself: while vdd rises it pulls pc, the gate of every pfet
 cascode, to vss and holds the bias flag low, so both kicks fire after a return from 0 V even where pb
-and pg have kept enough charge to read as running. It carries no current at DC, and the 50 mV ripple of
+and pg have kept enough charge to read as running. At DC it carries only leakage, and the 50 mV ripple of
 the rejection bench fires nothing. Once both flags sit at the rails the block draws the start-up
 circuit current of the electrical table. The start-up time after a 10 us ramp is given there, and the
 figure below shows the waveforms.

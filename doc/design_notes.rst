@@ -374,7 +374,7 @@ start-up block, extracted core):
    The detector is a DC loop of high gain (pc turns it on, and its output pulls pc down), and the
    homotopies pass through states where it regulates.
 
-Kept: a detector that answers the supply's rise and has no DC path. The rise couples through a MIM
+Kept: a detector that answers the supply's rise and carries only leakage at DC. The rise couples through a MIM
 capacitor into an lvt diode whose current, mirrored ten times, pulls a flag node down while the supply
 rises; the flag pulls pc to vss and holds the bias flag low, as in the sixth change. It responds to the
 size of the rise, not its slew: the rejection bench's ripple fires nothing. startup_return reads 169,
@@ -387,7 +387,8 @@ the 200 us by 0.11 us and stands on the pending list.
 
 Even with this block, gmin and source stepping fail at a few points of the DC sweeps (in the run at
 95dbcde, one to three points of range_tc at every corner, of range_line at tt and ss_cold and of
-range_ng at ss_cold), where the landed block converged, so convergence here turns on small changes of
+range_ng at ss_cold). In the decks compared, range_tc and range_line at ss_cold, the landed block
+converged without the fallback, so convergence here turns on small changes of
 the netlist. signoff/virna.toml therefore sets ngspice's transient operating point to 2 ms from a supply
 switched on at t = 0, with gear integration, so that the circuit starts and settles as a chip would.
 With a 10 us supply ramp in that setting, every later point of a temperature sweep came out with the

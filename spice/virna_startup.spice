@@ -54,8 +54,8 @@ xkick_pgen kick_pg_en bias_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.1
 * supply-rise detector: a supply back from 0 V leaves pc near the supply with every pfet cascode off,
 * while pb and pg keep enough charge for both flags to read their loops as running. The rise couples
 * through about 0.24 pF of MIM into an lvt diode, some 40 nA during a 10 us ramp, and ten copies pull
-* riseb down against a long pull-up. A ripple of tens of millivolts stays under the diode's threshold,
-* and nothing flows at DC, so the detector adds no operating point
+* riseb down against a long pull-up. A ripple of tens of millivolts stays under the diode's threshold.
+* At DC only leakage flows, so the detector adds no operating point
 xcc vdd cpl sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xdio cpl cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cpl drain, a copy of m1 (w=2 l=20), so that the diode's tail lets go after the ramp
@@ -72,17 +72,18 @@ xrm7 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.121
 xrm8 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm9 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm10 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrua riseb vss rise_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrub rise_1 vss rise_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xruc rise_2 vss rise_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrud rise_3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* riseb pull-up, a 4x20 stack weak enough for the ten copies to pull riseb down during a ramp
+xrua riseb vss riseb_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrub riseb_1 vss riseb_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xruc riseb_2 vss riseb_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrud riseb_3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * rise flag, sized as the flag buffers
-xri_p dead riseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xri_n dead riseb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xri_p rise riseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xri_n rise riseb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * while the supply rises, pc is pulled to vss (w=0.5 l=1 takes pc's 2 pF down within the ramp) and the
 * bias flag is held low, so the bias kick fires and, once the flag rises after the ramp, the source kick
-xpc_kick pc dead vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbd_pd bias_up dead vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpc_kick pc rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrise_hold bias_up rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads, estimated; removed once drawn
 cw_bias_up bias_up vss 5f
@@ -91,5 +92,5 @@ cw_bias_kickb bias_kickb vss 10f
 cw_source_dn source_dn vss 5f
 cw_cpl cpl vss 10f
 cw_riseb riseb vss 5f
-cw_dead dead vss 5f
+cw_rise rise vss 5f
 .ends virna_startup
