@@ -185,7 +185,7 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - %/V
      - at most 1
      - plots (line), line crossing
-   * - Supply rejection, 50 mV at 1 MHz through 20 ohms
+   * - Supply rejection, 50 mV at 1 MHz through 20 ohms, every sink on a quiet DC source
      - 42.2
      - 46.3
      - 50.0
@@ -714,10 +714,11 @@ Using VIRNA
 
 Each sink draws its current into its pin and must be held between 0.4 V and vdd - 0.4 V. Every testbench
 holds the sinks from quiet DC sources referred to vss, two at 0.4 V and two at vdd - 0.4 V, and the
-figures assume such loads. A load node that moves with vdd couples the ripple into the sink current
-through the drain capacitance of the sink, about 0.31 nA for each fF at 50 mV and 1 MHz, on top of the
-rejection figure. An unused sink should be tied to a node inside the compliance range. A floating sink
-was not simulated.
+figures assume such loads. A load node that moves with vdd couples the ripple into its own sink
+through the drain capacitance, about 0.31 nA for each fF at 50 mV and 1 MHz, and into the other sinks
+through ng and ncas, which all four share. With two sinks on loads that follow vdd, a sink on a quiet
+load falls below the 20 dB of the rejection row. An unused sink should be tied to a node inside the
+compliance range. A floating sink was not simulated.
 
 The trim pins are gates only, with 2.5 um2 of gate on each pin (the inverter and one steering pfet),
 and VIRNA has no internal pull on them. The host must drive every trim pin to vss or vdd and keep it

@@ -315,8 +315,14 @@ Found in use
      - Failing case
      - Fix, or reason for none
      - Run that covers it
-   * - S1
+   * - U1
      - serious
      - Supply back from 0 V after 20 us: pc returns near vdd, both flags read running, sinks near 1 %.
-     - A pc-over-vb detector pulls pc down and fires the kicks.
+     - A supply-rise detector pulls pc down and fires the kicks.
      - startup_return, every corner
+   * - U2
+     - moderate
+     - Two sinks on loads that follow vdd couple the ripple through ng and ncas into a sink on a quiet
+       load, which falls below 20 dB.
+     - None in the circuit; the datasheet says so.
+     - none; every bench holds quiet loads

@@ -56,7 +56,7 @@ range devices present.
 | trim: error at the chosen code | at most 5 % | 2.06 % | 0.60 % | 2.64 % | met |
 | trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.87 % (worst sample) | | | met |
 | line: 1.6 to 2.0 V | at most 1 %/V | 0.52 | 0.60 | 0.45 | met |
-| psrr: 50 mV at 1 MHz through 20 ohms | at least 20 dB | 41.5 | 40.2 | 44.1 | met |
+| psrr: 50 mV at 1 MHz through 20 ohms, every sink on a quiet DC source | at least 20 dB | 41.5 | 40.2 | 44.1 | met |
 | startup: within 5 % after a 10 us ramp | at most 200 us | 71 us | 378 us | 184 us | pending |
 | startup_current: start-up block once settled | at most 1 nA | 0.38 | 0.27 | 0.61 | met |
 | supply: total at mid trim, sinks included | at most 400 nA | 348 nA | | | met |
