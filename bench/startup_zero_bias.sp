@@ -9,40 +9,6 @@ vsup sup 0 dc {vdd}
 * level, as after a loop that died while its flags said it ran
 .ic v(xdut.pb)={vdd} v(xdut.pc)={vdd} v(xdut.nb)=0 v(xdut.vb)=0
 + v(xdut.xstartup.bias_up)={vdd} v(xdut.xstartup.source_up)={vdd}
-.options method=gear
-
-.control
-set wr_vecnames
-set wr_singlescale
-
-* flag inverter transfer in steps of 2 % of vdd
-* the circuit and its bench sources are set to zero for the sweep, because powered, each step's
-* operating point fell back to a transient op and the sweep took minutes; reset restores them
-alter vsup dc=0
-alter vs0 dc=0
-alter vs1 dc=0
-alter vs2 dc=0
-alter vs3 dc=0
-alter vreplica dc=0
-dc vflag_level 0 1 20m
-wrdata flag_inverter.txt flag_in flag_out
-reset
-
-tran 0.5u 1.21m
-let i0 = -i(vs0)
-let i1 = -i(vs1)
-let i2 = -i(vs2)
-let i3 = -i(vs3)
-let istartup = i(vstartup)
-let ireplica = i(vreplica)
-let pc = v(xdut.pc)
-let pb = v(xdut.pb)
-let pg = v(xdut.pg)
-let vb = v(xdut.vb)
-let nb = v(xdut.nb)
-let ng = v(xdut.ng)
-let bias_up = v(xdut.xstartup.bias_up)
-let source_up = v(xdut.xstartup.source_up)
-wrdata startup.txt i0 i1 i2 i3 istartup ireplica pc pb pg vb nb ng bias_up source_up
-.endc
+.csparam stop=1.21m
+.include $ROOT/bench/startup_run.spice
 .end
