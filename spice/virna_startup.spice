@@ -57,11 +57,14 @@ xkick_pgen kick_pg_en bias_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.1
 * riseb down against a long pull-up. A ripple of tens of millivolts stays under the diode's threshold.
 * At DC only leakage flows, so the detector adds no operating point
 xcc vdd cpl sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* the diode, at the size of its ten copies so that each copy carries its current
 xdio cpl cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cpl drain, a copy of m1 (w=2 l=20), so that the diode's tail lets go after the ramp
 xsnk cpl nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* restorer: brings cpl back from below vss after the supply's fall
+* restorer: brings cpl back from below vss after the supply's fall; minimum size, as it moves only the
+* charge of cpl
 xrst vss vss cpl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ten copies of the diode onto riseb
 xrm1 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm2 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm3 riseb cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,6 +86,7 @@ xri_n rise riseb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 * while the supply rises, pc is pulled to vss (w=0.5 l=1 takes pc's 2 pF down within the ramp) and the
 * bias flag is held low, so the bias kick fires and, once the flag rises after the ramp, the source kick
 xpc_kick pc rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the hold, sized as the flag inverters' nfets, outpulls the bias flag's pull-up (w=1 l=20 pfets on pb)
 xrise_hold bias_up rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads, estimated; removed once drawn
