@@ -197,7 +197,7 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - 71
      - 71
      - 378
-     - 118 to 398 (``make crossings`` at 9c5f50b, before the supply-rise detector)
+     - 139 to 374, and no settled value at sf, 1.6 V, 0 C (run crossing start-up)
      - us
      - at most 200 (unmet)
      - start-up
@@ -279,6 +279,11 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
        for tc and trim, 40 fixed-seed samples
      - b684944
      - extracted core, other blocks schematic
+   * - crossing start-up
+     - ``signoff sim crossings/virna_crossings.toml startup --samples 0`` at the nine crossings and
+       ``startup_ramp`` at its four ramps, recorded in the design notes (section Crossings)
+     - e69fd36
+     - extracted core, other blocks schematic
    * - crossings
      - ``make crossings``, recorded in the design notes (section Crossings)
      - 3c40cbe
@@ -292,8 +297,9 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
 Commits b684944 and 53680d1 hold the same circuit, benches and configuration. "Extracted core" means
 that virna_core is simulated from the capacitance extraction of its layout, while virna_startup,
 virna_mirror and virna_filter are transistor schematics with junction areas and estimated wire loads.
-The crossings ran before the M2 cascode was narrowed, and only the line bench at sf, 1.6 V, 0 C was
-run again after that change.
+The crossings ran before the M2 cascode was narrowed and before the supply-rise detector. Since then
+the line bench ran again at sf, 1.6 V, 0 C (run line crossing) and the start-up benches at every
+crossing (run crossing start-up); the other crossing figures were not run again.
 
 .. figure:: datasheet_tc.png
 
@@ -491,10 +497,10 @@ from 0 V was also run after other off times (``make startup-return-offs``, run s
 settle 200.11 us after the return when the supply was off for 1 us, 198.03 us after 200 us and 63.37 us
 after 1 ms. The 1 us case misses the 200 us of the start-up row by 0.11 us, because the fall pulls ns
 below vss and the source loop restarts only when ns comes back. The figure above is from run plots.
-Slow ramps were run at bdb31b5, before the supply-rise detector (``signoff sim
-crossings/virna_crossings.toml startup_ramp``, design notes, section Crossings). After a 10 ms ramp the
-sinks were within 5 % when the ramp ends at tt and ss_cold, and after a 1 ms ramp they settled 127 us
-(tt) and 269 us (ss_cold) after its end.
+In run crossing start-up, after a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and
+ss_cold, and after a 1 ms ramp they settle 144 us (tt) and 288 us (ss_cold) after its end. The
+supply-rise detector fires at every power-up too, and it made the ramp start-up 8 to 40 us slower at
+every crossing (design notes, section Supply back from 0 V).
 
 Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
 project's pending list:
@@ -507,8 +513,8 @@ project's pending list:
   the dip's return, but pg comes back above its value with the source flag high, so the source loop and
   ng recover slowly.
 - the return from 0 V after 1 us off at tt, 200.11 us.
-- startup at six of the nine crossings, 202 to 398 us (``make crossings`` at 9c5f50b, before the
-  supply-rise detector, design notes, section Crossings).
+- startup at seven of the nine crossings, 209 to 374 us, and no settled value at sf, 1.6 V, 0 C (run
+  crossing start-up).
 
 The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
 a pilot loop, not kept) and on the return from 0 V (section Supply back from 0 V), and the design

@@ -66,10 +66,12 @@ Start-up (virna_startup)
   flags to read their loops as running. The rise couples through a MIM capacitor into an lvt diode,
   and ten copies of the diode's current pull a flag node down while the supply rises. That flag pulls
   pc to vss and holds the bias flag low, so the bias kick fires and, once the flag rises after the
-  ramp, the source kick, as at power-up. The detector carries only leakage at DC, and a ripple of tens of
-  millivolts stays under the diode's threshold. Once both flags sit at the rails, the block draws
-  0.27 to 0.61 nA (row startup_current). The start-up benches print the peak sink current over the final one, the number of
-  kicks and releases of the bias flag, the bias loop's current at each release as a share of its final
+  ramp, the source kick, as at power-up. It fires at every power-up too, where it made the ramp
+  start-up 8 to 40 us slower at the crossings (design notes, section Supply back from 0 V). The
+  detector carries only leakage at DC, and a ripple of tens of millivolts stays under the diode's
+  threshold. Once both flags sit at the rails, the block draws 0.27 to 0.61 nA (row startup_current,
+  ``signoff run`` at 95dbcde). The start-up benches print the peak sink current over the final one,
+  the number of kicks and releases of the bias flag, the bias loop's current at each release as a share of its final
   value (read through a buffered replica of the pfet mirror, which loads no node of the loop), pc at
   each release, and the flags' smallest distance from the threshold of a copy of the flag inverter,
   swept in the same run (flag_margin_v); the dip and return benches add the kicks after the supply

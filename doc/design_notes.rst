@@ -221,6 +221,15 @@ with the deck mended, ``signoff sim crossings/virna_crossings.toml startup_ramp`
 circuit) read 127 us (tt) and 269 us (ss_cold) after the end of a 1 ms ramp, and 0 us after a 10 ms
 ramp at both, with 0.25 to 0.36 nA of start-up current.
 
+With the supply-rise detector, the startup bench ran again at the nine crossings and startup_ramp at its
+four ramps (``signoff sim crossings/virna_crossings.toml startup`` and ``startup_ramp`` with
+``--samples 0`` at e69fd36, extracted core). The startup row is met at sf, 2.0 V, 70 C (139 us) and ff
+with high passives (187 us), and misses at the other seven: 209 us at ff, 2.0 V, 0 C, 216 to 374 us at
+five more, and no settled value at sf, 1.6 V, 0 C. The same command on the block before the detector
+(3f4f6b9) gave the figures of 9c5f50b again, so the detector added 8 to 40 us at every crossing (section
+Supply back from 0 V). The start-up current reads 0.27 to 0.61 nA. After a 1 ms ramp the sinks settle
+144 us (tt) and 288 us (ss_cold) after its end, and after a 10 ms ramp they are within 5 % at its end.
+
 Operating points after the resize
 ---------------------------------
 
@@ -311,7 +320,7 @@ off; a sweep from 70 C down gave 16, and range_tc read 19142 ppm/C at tt with th
 found in the time, so the block was not kept and the landed block stays, with its start-up rows on the
 pending list. The next step is a block whose flags hold no state, each a level comparison, so that no
 operating point with the kicks on exists, keeping the pilot landing and a kick for each slow node. The
-block and its benches are on the branch startup-pilot-attempt.
+block and its benches are not kept in the project; this section is their record.
 
 With this, the startup, startup_zero_bias, startup_zero_both and startup_dip rows have three recorded
 attempts (the weaker pull-down in the flag inverter and the full-swing detector of the section Bias
@@ -384,6 +393,19 @@ us against 377 us, a drift and 346 us (``signoff run`` at 95dbcde). ``make start
 off the fall pulls ns below vss, pg keeps enough charge for the source flag to read its loop as running,
 and the source loop restarts only when ns comes back, 30 to 50 us after the return, so that case misses
 the 200 us by 0.11 us and stands on the pending list.
+
+The detector also fires at every power-up, and it made the ramp start-up slower: startup at ss_cold went
+from 339 to 378 us, and at every one of the nine crossings the sinks settled 8 to 40 us later than with
+the block before it (section Crossings). At ff, 2.0 V, 0 C that took the row from 199.7 us, met, to
+209 us, and at sf, 1.6 V, 0 C the run lost its settled value. The inner nodes at sf, 1.6 V, 0 C were
+read for both blocks. During the ramp the rise flag held the bias flag at 0 V and pc at 4 mV, where the
+block before it had them at 0.26 V and 1.58 V, and vb reached 0.46 V at 20 us against 0.60 V. From 30
+us to about 120 us both blocks left the bias flag at 0.58 to 0.59 V, just over its inverter's 0.565 V
+threshold, with the loop off, and then the sinks followed the same slow tail of ng and ncas. In the new
+block the sinks entered the 5 % band 418 us after the ramp against 398 us, and were 0.1 % lower at
+600 us, so they moved 0.62 % up to 1.2 ms against 0.485 %, over the 0.5 % of the settling rule. Not
+mended: the early release of the bias flag is the fault of the pending start-up rows, and the
+crossing_startup row on the pending list carries these figures.
 
 Even with this block, gmin and source stepping fail at a few points of the DC sweeps (in the run at
 95dbcde, one to three points of range_tc at every corner, of range_line at tt and ss_cold and of

@@ -318,8 +318,9 @@ Found in use
    * - U1
      - serious
      - Supply back from 0 V after 20 us: pc returns near vdd, both flags read running, sinks near 1 %.
-     - A supply-rise detector pulls pc down and fires the kicks.
-     - startup_return, every corner
+     - A supply-rise detector pulls pc down and fires the kicks. It fires at power-up too, and slows
+       the ramp start-up by 8 to 40 us at the crossings.
+     - startup_return, every corner; startup at the nine crossings at e69fd36
    * - U2
      - moderate
      - Two sinks on loads that follow vdd couple the ripple through ng and ncas into a sink on a quiet

@@ -96,7 +96,10 @@ A supply-rise detector in the start-up block pulls pc to vss and fires the kicks
 rises, because such a return leaves pc near the supply with every pfet cascode off while pb and pg read
 as running. The row is met. Outside CI, `make startup-return-offs` at tt reads 200.11 us after 1 us at
 0 V, 0.11 us over the 200 us, 198.03 us after 200 us and 63.37 us after 1 ms; the 1 us case stands on
-the pending list (doc/design_notes.rst, section Supply back from 0 V).
+the pending list (doc/design_notes.rst, section Supply back from 0 V). The detector fires at every
+power-up too: with it, `signoff sim crossings/virna_crossings.toml startup` at e69fd36 settles 8 to 40 us
+later at each of the nine crossings than the block before it, misses at seven of them, where it missed at
+six, and has no settled value at sf, 1.6 V, 0 C; that row, crossing_startup, stands on the pending list.
 
 The other start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold
 of its inverter at 1.6 V, so the kick stops before the loop carries current. startup_zero_bias also
@@ -112,7 +115,7 @@ Where gmin and source stepping both fail on the whole circuit's operating point,
 ngspice fall back on a 2 ms transient from a supply switched on at t = 0, with gear. In this run that
 fallback served points of range_tc, range_line and range_ng, and signoff notes it for each. range_line
 at ss_cold reads 0.62 %/V against 0.56 %/V before the supply-rise detector, and two of its five points
-came from the fallback, whose currents were 0.01 to 0.024 % under those of the landed block in scratch
+came from the fallback, whose currents were 0.009 and 0.024 % under those of the landed block in scratch
 runs of the same decks.
 
 `signoff run signoff/virna.toml` ends in SIGNOFF OPEN for virna, with every failing item on the pending
@@ -147,4 +150,4 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 975 s on 8 cores at 9c5f50b, with two crossing simulations sharing the machine.
+beside the shared documents, with an empty HOME, it took 976 s on 8 cores at 19c906c.
