@@ -39,10 +39,12 @@ build/crossings/logs/%.log:
 	@cd build/crossings/tree && signoff sim $(CROSSINGS_CONFIG) $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 	  --samples 0 -j 1 --out ../runs/$* > ../logs/$*.log 2>&1; echo "signoff exit $$?" >> ../logs/$*.log
 
-# the supply's return from 0 V after other off times at tt; not run in CI
+# the supply's return from 0 V after off times of 0.3 us to 1 ms, from a 10 us and a 1 ms fall, at the
+# three corners; not run in CI
 .PHONY: startup-return-offs
 startup-return-offs: layout
-	signoff sim $(CONFIG) startup_return --corner tt --at off=1e-6,200e-6,1e-3 -j 3 --out build/startup_return_offs
+	signoff sim $(CONFIG) startup_return --corner tt,ss_cold,ff_hot --at off=0.3e-6,1e-6,2e-6,5e-6,20e-6,100e-6,200e-6,1e-3 \
+	  --at fall=10e-6,1e-3 -j 8 --out build/startup_return_offs
 
 sizing:
 	$(PYTHON) -m sizing
