@@ -271,8 +271,9 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
      - 95dbcde
      - extracted core, other blocks schematic
    * - start-up offs
-     - ``make startup-return-offs``
-     - 95dbcde
+     - ``make startup-return-offs``: startup_return after off times of 0.3, 1, 2, 5, 20, 100, 200 and
+       1000 us, from a 10 us and a 1 ms fall, at the three corners
+     - b4bfd6c
      - extracted core, other blocks schematic
    * - mismatch
      - ``signoff sim signoff/virna.toml BENCH --corner tt -j 2 --out build/signoff/virna.sim.BENCH_mismatch``
@@ -488,15 +489,34 @@ more than 0.5 % up to 1.2 ms.
      - 112 us
      - 187 us
      - at most 200 us (met)
+   * - Recovery after 1 us at 0 V
+     - 200.11 us
+     - 125.56 us
+     - 218.67 us
+     - at most 200 us
+   * - Recovery after a 1 ms fall and 100 us at 0 V
+     - 205.67 us
+     - 322.50 us
+     - 93.80 us
+     - at most 200 us, held at tt
 
-Every row comes from run start-up, with the extracted core. The peak sink current from the bias loop's
+Every row comes from run start-up, with the extracted core, except the last two, which come from run
+start-up offs. The peak sink current from the bias loop's
 zero state reads 17 at tt and 69 at ff_hot (17 and 66 before the supply-rise detector). The loop's
 current is read through a buffered replica of its pfet mirror, and at every release after the ramp it
-reads 0 %: the flag crosses its inverter's threshold before the loop carries current. At tt the return
-from 0 V was also run after other off times (``make startup-return-offs``, run start-up offs): the sinks
-settle 200.11 us after the return when the supply was off for 1 us, 198.03 us after 200 us and 63.37 us
-after 1 ms. The 1 us case misses the 200 us of the start-up row by 0.11 us, because the fall pulls ns
-below vss and the source loop restarts only when ns comes back. The figure above is from run plots.
+reads 0 %: the flag crosses its inverter's threshold before the loop carries current. Run start-up
+offs returns the supply after off times of 0.3 us to 1 ms, from a 10 us and from a 1 ms fall, at the
+three corners. The sinks take longer than 200 us after the return in these cases:
+
+- after a 10 us fall, at tt after 0.3 and 1 us off (200.33 and 200.11 us), at ff_hot after 0.3 to 5 us
+  off (211.32 to 220.20 us) and after 200 us off (213.28 us), and at ss_cold after 200 us and 1 ms off
+  (266.52 and 308.56 us);
+- after a 1 ms fall, at tt after 0.3 to 100 us off (205.67 to 208.14 us), and at ss_cold after every
+  off time (311.70 to 325.72 us).
+
+After a short off time the loop keeps its charge and the kick, held on to the end of the return ramp,
+brings it back above its current; after a slow fall or a long off time it lands below, as at power-up
+(design notes, section Short off times and slow falls). The figure above is from run plots.
 In run crossing start-up, after a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and
 ss_cold, and after a 1 ms ramp they settle 144 us (tt) and 288 us (ss_cold) after its end. The
 supply-rise detector fires at every power-up too, and it made the ramp start-up 8 to 40 us slower at
@@ -512,12 +532,14 @@ project's pending list:
 - startup_dip at tt (217 us) and ss_cold (290 us). The supply-rise detector restarts the bias loop at
   the dip's return, but pg comes back above its value with the source flag high, so the source loop and
   ng recover slowly.
-- the return from 0 V after 1 us off at tt, 200.11 us.
+- the return from 0 V after 1 us off at tt (200.11 us) and ff_hot (218.67 us), and after a 1 ms fall
+  and 100 us off at tt (205.67 us), the two rows that CI holds of the cases listed above.
 - startup at seven of the nine crossings, 209 to 374 us, and no settled value at sf, 1.6 V, 0 C (run
   crossing start-up).
 
 The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
-a pilot loop, not kept) and on the return from 0 V (section Supply back from 0 V), and the design
+a pilot loop, not kept) and on the return from 0 V (sections Supply back from 0 V and Short off times
+and slow falls), and the design
 document the start-up budget that a new block has to meet (section Start-up budget).
 
 A change of trim code is a mode change without a row. The DAC units are steered between the output and
@@ -736,6 +758,8 @@ The figures assume vdd fed through 20 ohms with no decoupling capacitor outside 
 virna_filter places 0.8 pF of MIM from pg to vdd and 3.2 pF from ng to vss. Decoupling on vdd that keeps
 the supply from dipping is worthwhile. A dip to 0.8 V for 50 us fires the supply-rise detector at its
 return, but the sinks take 164 to 290 us to recover, over the start-up row's 200 us at tt and ss_cold.
-A supply that falls to 0 V for 20 us recovers within 112 to 187 us, and at tt within 200.11 us after
-1 us off (see Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
+A supply that falls to 0 V in 10 us for 20 us recovers within 112 to 187 us. The sinks take longer
+than 200 us after a 10 us fall and 0.3 to 1 us off at tt, 0.3 to 5 us or 200 us off at ff_hot and 200 us
+or 1 ms off at ss_cold, and after a 1 ms fall and up to 100 us off at tt or any off time at ss_cold, up
+to 326 us (see Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
 code 8, as if the loads hang on the same rail.

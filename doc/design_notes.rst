@@ -389,10 +389,8 @@ rises; the flag pulls pc to vss and holds the bias flag low, as in the sixth cha
 size of the rise, not its slew: the rejection bench's ripple fires nothing. startup_return reads 169,
 112 and 187 us at tt, ss_cold and ff_hot, and the dip, which the detector now answers, 217, 290 and 164
 us against 377 us, a drift and 346 us (``signoff run`` at 95dbcde). ``make startup-return-offs`` at
-95dbcde reads 200.11 us after 1 us off at tt, 198.03 us after 200 us and 63.37 us after 1 ms. After 1 us
-off the fall pulls ns below vss, pg keeps enough charge for the source flag to read its loop as running,
-and the source loop restarts only when ns comes back, 30 to 50 us after the return, so that case misses
-the 200 us by 0.11 us and stands on the pending list.
+95dbcde reads 200.11 us after 1 us off at tt, 198.03 us after 200 us and 63.37 us after 1 ms. Shorter
+off times and slow falls have rows and a section of their own (Short off times and slow falls).
 
 The detector also fires at every power-up, and it made the ramp start-up slower: startup at ss_cold went
 from 339 to 378 us, and at every one of the nine crossings the sinks settled 8 to 40 us later than with
@@ -417,3 +415,138 @@ With a 10 us supply ramp in that setting, every later point of a temperature swe
 supply at 0 V. At the two fallback points of range_line at ss_cold the currents are 0.024 and 0.009 %
 under the landed block's, and a 20 ms fallback moved them by 0.002 %, so the transient settles there and
 the difference is not a slow tail. It lifts range_line at ss_cold from 0.56 to 0.62 %/V.
+
+Short off times and slow falls
+------------------------------
+
+startup_return ran only with 20 us at 0 V after a 10 us fall. The bench now takes the fall time as a
+parameter too, and two rows hold the return to 200 us after 1 us at 0 V (startup_return_short_off, at
+the three corners) and after a 1 ms fall and 100 us at 0 V (startup_return_slow_fall, at tt).
+``signoff sim`` of startup_return at 22c5c0c with that bench (extracted core) read 200.11, 125.56 and
+218.67 us after 1 us off at tt, ss_cold and ff_hot, and 208.14, 324.07 and 64.45 us after a 1 ms fall
+and 1 us off. The startup row at ff, 2.0 V, 0 C read 208.9 us (``signoff sim`` of the crossing
+configuration at the same commit).
+``make startup-return-offs`` at b4bfd6c (off times of 0.3 us to 1 ms after a 10 us and
+a 1 ms fall, at the three corners) read over 200 us in 23 of its 48 runs: at ss_cold after a 1 ms fall
+at every off time (311.70 to 325.72 us) and after a 10 us fall with 200 us and 1 ms off (266.52 and
+308.56 us), at ff_hot after 0.3 to 5 us off (211.32 to 220.20 us) and 200 us off (213.28 us), and at tt
+after 0.3 and 1 us off (200.33 and 200.11 us) and after a 1 ms fall with up to 100 us off (205.67 to
+208.14 us).
+
+Causes, read from the inner nodes of those runs:
+
+- After 1 us off at ff_hot the loop keeps its charge: pb is at 0.83 V at the end of the return, its
+  final value. The rise flag's hold, a switch that outpulls the flag's pb replica, keeps the bias kick
+  on to the end of the ramp, so vb reaches 0.97 V against 0.81 V and nb 0.39 V against 0.30 V. The loop
+  comes back at 1.5 times its current and relaxes with its own time constant, and the sinks move as
+  about the cube of the loop's current. With nb high the source flag reads its loop as dead and kicks
+  pg to 1.04 V against 1.20 V, so the sinks peak at 3.1 times their current. pc at vss is not the
+  cause: with pc pulled down only to a pfet threshold it fell from 0.94 to 0.54 V in the 40 us after
+  the return, and the loop overshot the same (222 us).
+- After 1 us off at tt, pg keeps enough charge for the source flag to read running while ns comes back
+  from below vss, so the sinks sit at 0.15 to 0.18 of their current for 35 us. Then the source kick
+  takes pg 70 mV under its final value and the sinks to 2.6 times their current, on a bias loop that
+  came back at 1.36 times its own.
+- After a 1 ms fall the nodes are pulled below vss while the supply is off, and pb comes back at
+  0.87 V at tt with the loop at 1 % of its current. The dead detector (pb against vb) is off there, so
+  the bias flag rises 9 us after the return with the loop at 2 %, the loop lands at 0.85 of its
+  current and climbs with a time constant of about 85 us. At ss_cold the flag rises at 0.4 % and the
+  loop lands at 0.57.
+- At power-up at ff, 2.0 V, 0 C the bias flag sits at its inverter's threshold (0.80 V) with vb for
+  15 us, so the kick runs half on, takes vb to 1.03 V and nb to 0.45 V, and xmq, on nb, pulls pc to
+  0.02 V. The loop lands at 1.25 times its current, and its excess follows pc back (0.29 V at 40 us,
+  0.53 V final).
+
+Each change was run on copies of the decks that those ``signoff sim`` runs wrote, with virna_startup
+replaced and signoff's ngspice settings (plain ngspice, extracted core); the copies gave the
+signoff figures again to the hundredth of a microsecond. Figures are us after the end of the return or
+the ramp:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 10 9 9 20
+
+   * - Change to virna_startup
+     - ff_hot, 1 us off
+     - tt, 1 us off
+     - tt, 1 ms fall, 100 us off
+     - ff, 2.0 V, 0 C ramp
+     - ss_cold ramp
+     - Left out because
+   * - none (the block as kept)
+     - 218.7
+     - 200.1
+     - 205.7
+     - 208.9
+     - 377.7
+     -
+   * - hold by one more copy of the rise diode, about 40 nA in a 10 us ramp, in place of the switch
+     - 123.7
+     - 105.5
+     - 190.2
+     - 205.5
+     - 372.9
+     - startup_dip 255.7 and 322.7 us at tt and ss_cold (``signoff sim``), against 216.8 and 289.9
+   * - the same hold at 1.5 copies
+     - 168.7
+     - 148.7
+     - 189.9
+     - 206.1
+     - 376.4
+     - startup_dip 249.2 us at tt (247.3 us at 1.75 copies)
+   * - the hold, and pg pulled to vdd while the supply rises
+     - 121.8
+     - 140.0
+     - 200.3
+     - 207.5
+     - 372.6
+     - startup_dip 256.9 us at tt
+   * - pb pulled up through a pfet diode while the supply rises
+     - 87.1
+     - 65.4
+     - 180.2
+     - 208.5
+     - 377.6
+     - ss_cold after 1 us off 265.9 and 267.7 us (run only with the pc floors below), against 125.6
+   * - pb pulled to vdd while the supply rises
+     - 179.7
+     - 106.2
+     - 103.8
+     - 213.4
+     - no settled value
+     - the ramp at ss_cold
+   * - bias kicks at two thirds of their current (nb 3x20, vb 6x20)
+     - 165.8
+     - 113.5
+     - 310.2
+     - 88.1
+     -
+     - the slow fall; at half the current the ramp at ss_cold had no settled value
+   * - no hold, pc pulled down alone
+     - 237.8
+     - 237.4
+     - 284.0
+     - 205.9
+     -
+     - every return
+   * - flag inverter and buffer with their nfets on vb
+     - 217.1
+     - 362.8
+     - no settled value
+     - no settled value
+     - no settled value
+     - every case
+
+Three more were run at fewer cases: the source kick at a quarter of its current (206.8 us at ff, 2.0
+V, 0 C, the returns within 1 us of the block as kept), kicks gated by the flag's own level in place of
+its buffer (74.8 us after the slow fall, 246.1 us at ff_hot after 1 us off, and 3.45 nA of settled
+start-up current at ss_cold), and a floor on pc of three or four pfet diodes from vdd (208.0 and 208.4
+us at ff, 2.0 V, 0 C with the pb diode). The one-copy hold meets the returns after 1 us off at the three corners and after the slow fall at
+tt, but at
+the dip's return, a rise of 1 V in 1 us, it lets the bias flag go about a microsecond before the switch
+did, with the loop still off, and a change that lengthens a row of the pending list by more than a
+tenth is not kept. The cause common to
+every case is the one of the pending start-up rows: the bias kick stops on the flag's comparison of pb
+against vb, not on the loop's current, so the loop lands anywhere from 0.57 to 1.5 times its current,
+and the sinks follow the loop's 70 to 100 us relaxation. The block as kept stays, and the two rows and
+the crossing stand on the pending list with its figures after these attempts.

@@ -327,3 +327,9 @@ Found in use
        load, which falls below 20 dB.
      - None in the circuit; the datasheet says so.
      - none; every bench holds quiet loads
+   * - U3
+     - serious
+     - Short off times or 1 ms falls: the kick lands the bias loop at 0.57 to 1.5 times its current;
+       up to 326 us.
+     - Not mended; changes in the design notes.
+     - startup_return_short_off, startup_return_slow_fall, make startup-return-offs
