@@ -95,11 +95,12 @@ startup_return takes the supply to 0 V in 10 us, holds it there for 20 us and ra
 A supply-rise detector in the start-up block pulls pc to vss and fires the kicks while the supply
 rises, because such a return leaves pc near the supply with every pfet cascode off while pb and pg read
 as running. The row is met. Two more rows, startup_return_short_off (1 us at 0 V) and
-startup_return_slow_fall (a 1 ms fall and 100 us at 0 V, at tt), read 200.11, 125.56 and 218.67 us at tt, ss_cold and ff_hot, and
-205.67 us at tt (`make startup-return-offs` at b4bfd6c) and stand on the pending list. That sweep of off times
-from 0.3 us to 1 ms after a 10 us and a 1 ms fall reads over 200 us in 23 of its 48 runs, up to 326 us
-at ss_cold after a 1 ms fall: the bias kick lands a loop that kept its charge above its current and one
-that lost it below (doc/design_notes.rst, section Short off times and slow falls). The detector fires at every
+startup_return_slow_fall (a 1 ms fall and 100 us at 0 V, at tt), read 200.11, 125.56 and 218.67 us at
+tt, ss_cold and ff_hot, and 205.67 us at tt (`make startup-return-offs` at b4bfd6c, extracted core), and
+stand on the pending list. That sweep of off times from 0.3 us to 1 ms after a 10 us and a 1 ms fall
+reads over 200 us in 23 of its 48 runs, up to 326 us at ss_cold after a 1 ms fall: the bias kick lands
+a loop that kept its charge above its current and one that lost it below (doc/design_notes.rst, section
+Short off times and slow falls). The detector fires at every
 power-up too: with it, `signoff sim crossings/virna_crossings.toml startup` at e69fd36 settles 8 to 40 us
 later at each of the nine crossings than the block before it, misses at seven of them, where it missed at
 six, and has no settled value at sf, 1.6 V, 0 C; that row, crossing_startup, stands on the pending list.
@@ -141,7 +142,7 @@ trim and startup benches at the three corners and redraws the datasheet's figure
 (about 6 minutes with the model report, not part of `make test`). `make model-report` runs the model's
 mismatch samples (300 at each corner) and noise into build/model/. `make startup-return-offs` runs the
 return from 0 V after off times of 0.3 us to 1 ms, from a 10 us and a 1 ms fall, at the three corners
-(about 17 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
+(about 15 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
 spice/virna_mirror.py.
 
 ## Tools
