@@ -25,6 +25,14 @@ xsource_upc source_up_2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0
 xsource_deada source_up nb source_dead_1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsource_deadb source_dead_1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* bias flag capacitor, MIM w=2 l=2 (about 9 fF, 14 fF with the wire): the pb replica charges it,
+* so the flag rises once the replica has delivered some 10 fC, within a microsecond on a loop that
+* kept its charge and later on one that starts from nothing. Without it the flag rose 2 us after a
+* return from 200 us at 0 V with the loop at 3 % of its current, which landed at 0.85 of it (213 us
+* at tt); with 15 fF in its place the kick ran longer at ff_hot, and the ramp's start-up there took
+* 196 us
+xcflag bias_up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * flag buffers; both flags sit at the rails once settled, so no current flows
 xbias_inv_p bias_dn bias_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_inv_n bias_dn bias_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -57,7 +65,7 @@ xkick_pgen kick_pg_en bias_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.1
 * riseb down against a long pull-up. A ripple of tens of millivolts stays under the diode's threshold.
 * At DC only leakage flows, so the detector adds no operating point
 xcc vdd cpl sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* the diode, at the size of its ten copies so that each copy carries its current
+* the diode, at the size of its copies so that each copy carries its current
 xdio cpl cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cpl drain, a copy of m1 (w=2 l=20), so that the diode's tail lets go after the ramp
 xsnk cpl nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,11 +91,15 @@ xrud riseb_3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218
 * rise flag, sized as the flag buffers
 xri_p rise riseb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xri_n rise riseb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* while the supply rises, pc is pulled to vss (w=0.5 l=1 takes pc's 2 pF down within the ramp) and the
-* bias flag is held low, so the bias kick fires and, once the flag rises after the ramp, the source kick
+* while the supply rises, pc is pulled to vss (w=0.5 l=1 takes pc's 2 pF down within the ramp); the
+* hold below keeps the bias flag low on a loop that lost its charge, so the bias kick fires and, once
+* the flag rises after the ramp, the source kick
 xpc_kick pc rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the hold, sized as the flag inverters' nfets, outpulls the bias flag's pull-up (w=1 l=20 pfets on pb)
-xrise_hold bias_up rise vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the hold, one more copy of the rise diode: about 40 nA during a 10 us ramp, which outpulls the bias
+* flag's pb replica on a dead loop, where pb sits at vdd, but not on a loop that kept its charge, so
+* the bias kick stops on a running loop (a switch here kept the kick on to the end of the ramp and the
+* loop came back at 1.5 times its current)
+xrise_hold bias_up cpl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads, estimated; removed once drawn
 cw_bias_up bias_up vss 5f
