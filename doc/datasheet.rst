@@ -194,17 +194,17 @@ and FF with high passives at 2.0 V and 70 C). The Run column names a run in the 
      - at least 20
      - corners (psrr)
    * - Start-up, within 5 % after a 10 us ramp
-     - 71
-     - 71
-     - 378
-     - 139 to 374, and no settled value at sf, 1.6 V, 0 C (run crossing start-up)
+     - 58
+     - 58
+     - 373
+     - 161 to 369, and no settled value at sf, 1.6 V, 0 C (run crossing start-up)
      - us
      - at most 200 (unmet)
      - start-up
    * - Start-up circuit current, settled
      - 0.27
-     - 0.38
-     - 0.61
+     - 0.39
+     - 0.62
      -
      - nA
      - at most 1
@@ -263,17 +263,18 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
      - extracted core, other blocks schematic
    * - plots
      - ``make datasheet-plots``, which runs the same command for tc, line, trim and startup; the startup
-       figure was redrawn at 95dbcde by that script's startup run and plot alone
-     - 53680d1, startup 95dbcde
+       figure was redrawn at 76960da by that script's startup run and plot alone
+     - 53680d1, startup 76960da
      - extracted core, other blocks schematic
    * - start-up
-     - ``signoff run signoff/virna.toml``, the start-up rows
-     - 95dbcde
+     - ``signoff sim signoff/virna.toml BENCH --corner tt,ss_cold,ff_hot -j 8`` for the six start-up
+       benches and psrr in one run
+     - 76960da
      - extracted core, other blocks schematic
    * - start-up offs
      - ``make startup-return-offs``: startup_return after off times of 0.3, 1, 2, 5, 20, 100, 200 and
        1000 us, from a 10 us and a 1 ms fall, at the three corners
-     - b4bfd6c
+     - 76960da
      - extracted core, other blocks schematic
    * - mismatch
      - ``signoff sim signoff/virna.toml BENCH --corner tt -j 2 --out build/signoff/virna.sim.BENCH_mismatch``
@@ -282,8 +283,8 @@ loop, 67 to 77 us, and the poles of pb with vb held (20.5 to 21.9 us), of vb wit
      - extracted core, other blocks schematic
    * - crossing start-up
      - ``signoff sim crossings/virna_crossings.toml startup --samples 0`` at the nine crossings and
-       ``startup_ramp`` at its four ramps, recorded in the design notes (section Crossings)
-     - e69fd36
+       ``startup_ramp`` at its four ramps
+     - 76960da
      - extracted core, other blocks schematic
    * - crossings
      - ``make crossings``, recorded in the design notes (section Crossings)
@@ -423,13 +424,15 @@ Start-up and mode behaviour
 VIRNA has no enable pin and starts by itself when vdd rises, from 0 V or from a supply that has fallen
 to 0 V and left charge on the loop nodes. virna_startup watches each loop with a flag of its own. The
 bias flag is pulled down by an nfet whose gate is pb and whose source is vb, which conducts in the zero
-state without any loop current. While that flag is low, long pfets inject into the diodes nb and vb,
-and the flag rises within microseconds of pb falling, which ends the kick. The source loop is started
-by a pull-down on pg, enabled only while the bias flag is high and the source flag is low. A third
-detector answers the rise of the supply itself: while vdd rises it pulls pc, the gate of every pfet
-cascode, to vss and holds the bias flag low, so both kicks fire after a return from 0 V even where pb
-and pg have kept enough charge to read as running. At DC it carries only leakage, and the 50 mV ripple of
-the rejection bench fires nothing. Once both flags sit at the rails the block draws the start-up
+state without any loop current. While that flag is low, long pfets inject into the diodes nb and vb, and
+the flag rises once a pb replica has charged a 9 fF capacitor on it, which ends the kick: within a
+microsecond on a loop that kept its charge, later on a dead one. The source loop is started by a
+pull-down on pg, enabled only while the bias flag is high and the source flag is low. A third detector
+answers the rise of the supply itself: while vdd rises it pulls pc, the gate of every pfet cascode, to
+vss, and a current of about 40 nA, which a running loop's pb replica outpulls, holds the bias flag low,
+so both kicks fire after a return from 0 V even where pg has kept enough charge to read as running, and
+the bias kick stops on a loop that kept its charge. At DC it carries only leakage, and the 50 mV ripple
+of the rejection bench fires nothing. Once both flags sit at the rails the block draws the start-up
 circuit current of the electrical table. The start-up time after a 10 us ramp is given there, and the
 figure below shows the waveforms.
 
@@ -455,92 +458,84 @@ more than 0.5 % up to 1.2 ms.
      - ff_hot
      - Limit
    * - Peak sink current over final, after the ramp
-     - 1.05
+     - 1.03
      - 1.00
-     - 2.87
+     - 2.84
      - 2 (design target)
    * - Bias loop current at each release, share of final
-     - 0 %
+     - 0 to 0.4 %
      - 0 %
      - 0 %
      -
    * - Recovery from the bias loop's zero state
-     - 173 us
-     - 367 us
-     - 224 us
+     - 190 us
+     - 363 us
+     - 229 us
      - at most 200 us
    * - Recovery from the source loop's zero state
-     - 79 us
+     - 80 us
      - 94 us
      - 87 us
      - at most 200 us
    * - Recovery from the zero state of both loops
-     - 117 us
+     - 129 us
      - no settled value
-     - 189 us
+     - 196 us
      - at most 200 us
    * - Recovery after 50 us at 0.8 V
-     - 217 us
-     - 290 us
-     - 164 us
+     - 226 us
+     - 299 us
+     - 133 us
      - at most 200 us
    * - Recovery after 20 us at 0 V
-     - 169 us
-     - 112 us
-     - 187 us
+     - 144 us
+     - 106 us
+     - 174 us
      - at most 200 us (met)
    * - Recovery after 1 us at 0 V
-     - 200.11 us
-     - 125.56 us
-     - 218.67 us
-     - at most 200 us
+     - 100.27 us
+     - 151.39 us
+     - 152.93 us
+     - at most 200 us (met)
    * - Recovery after a 1 ms fall and 100 us at 0 V
-     - 205.67 us
-     - 322.50 us
-     - 93.80 us
-     - at most 200 us, held at tt
+     - 136.18 us
+     - 295.63 us
+     - 134.39 us
+     - at most 200 us, held at tt (met)
 
-Every row comes from run start-up, with the extracted core, except the last two, which come from run
-start-up offs. The peak sink current from the bias loop's
-zero state reads 17 at tt and 69 at ff_hot (17 and 66 before the supply-rise detector). The loop's
-current is read through a buffered replica of its pfet mirror, and at every release after the ramp it
-reads 0 %: the flag crosses its inverter's threshold before the loop carries current. Run start-up
-offs returns the supply after off times of 0.3 us to 1 ms, from a 10 us and from a 1 ms fall, at the
-three corners. The sinks take longer than 200 us after the return in these cases:
-
-- after a 10 us fall, at tt after 0.3 and 1 us off (200.33 and 200.11 us), at ff_hot after 0.3 to 5 us
-  off (211.32 to 220.20 us) and after 200 us off (213.28 us), and at ss_cold after 200 us and 1 ms off
-  (266.52 and 308.56 us);
-- after a 1 ms fall, at tt after 0.3 to 100 us off (205.67 to 208.14 us), and at ss_cold after every
-  off time (311.70 to 325.72 us).
-
-After a short off time the loop keeps its charge and the kick, held on to the end of the return ramp,
-brings it back above its current; after a slow fall or a long off time it lands below, as at power-up
-(design notes, section Short off times and slow falls). The figure above is from run plots.
-In run crossing start-up, after a 10 ms ramp the sinks are within 5 % when the ramp ends at tt and
-ss_cold, and after a 1 ms ramp they settle 144 us (tt) and 288 us (ss_cold) after its end. The
-supply-rise detector fires at every power-up too, and it made the ramp start-up 8 to 40 us slower at
-every crossing (design notes, section Supply back from 0 V).
+Every row comes from run start-up, with the extracted core. The peak sink current from the bias loop's
+zero state reads 17 at tt and 70 at ff_hot. The loop's current is read through a buffered replica of
+its pfet mirror, and at every release after the ramp it reads 0.4 % or less: the flag crosses its
+inverter's threshold before the loop carries current. Run start-up offs returns the supply after off
+times of 0.3 us to 1 ms, from a 10 us and from a 1 ms fall, at the three corners. At tt and ff_hot the
+sinks settle within 58.00 to 189.71 us after the return in all 32 cases, and at ss_cold within 106.46 to
+192.52 us after 0.3 to 20 us off from a 10 us fall. They take longer than 200 us at ss_cold after 100
+us, 200 us and 1 ms off from a 10 us fall (227.14, 271.27 and 278.23 us) and after a 1 ms fall at every
+off time (290.57 to 298.25 us), where the loop lands below its current as at power-up (design notes,
+sections Short off times and slow falls, and Hold by one diode copy and a flag capacitor). The figure
+above is from run plots. In run crossing start-up, after a 10 ms ramp the sinks are within 5 % when the
+ramp ends at tt and ss_cold, and after a 1 ms ramp they settle 136 us (tt) and 276 us (ss_cold) after
+its end. The supply-rise detector fires at every power-up too, and it made the ramp start-up 8 to 40 us
+slower at every crossing (design notes, section Supply back from 0 V).
 
 Start-up does not yet meet the specification's 200 us everywhere, and these rows stand open on the
 project's pending list:
 
-- startup at ss_cold, 378 us. The bias flag's low level follows vb up to the threshold of the flag
+- startup at ss_cold, 373 us. The bias flag's low level follows vb up to the threshold of the flag
   inverter at 1.6 V, so the kick throttles itself.
-- startup_zero_bias at ss_cold (367 us) and ff_hot (224 us), and startup_zero_both at ss_cold, no
+- startup_zero_bias at ss_cold (363 us) and ff_hot (229 us), and startup_zero_both at ss_cold, no
   settled value, for the same reason.
-- startup_dip at tt (217 us) and ss_cold (290 us). The supply-rise detector restarts the bias loop at
+- startup_dip at tt (226 us) and ss_cold (299 us). The supply-rise detector restarts the bias loop at
   the dip's return, but pg comes back above its value with the source flag high, so the source loop and
   ng recover slowly.
-- the return from 0 V after 1 us off at tt (200.11 us) and ff_hot (218.67 us), and after a 1 ms fall
-  and 100 us off at tt (205.67 us), the two rows that CI holds of the cases listed above.
-- startup at seven of the nine crossings, 209 to 374 us, and no settled value at sf, 1.6 V, 0 C (run
+- startup at seven of the nine crossings, 212 to 369 us, and no settled value at sf, 1.6 V, 0 C (run
   crossing start-up).
 
-The design notes record the attempts on the bias flag (sections Bias flag at ss_cold and Start-up with
-a pilot loop, not kept) and on the return from 0 V (sections Supply back from 0 V and Short off times
-and slow falls), and the design
-document the start-up budget that a new block has to meet (section Start-up budget).
+The returns at ss_cold after long off times or a 1 ms fall have no row of their own and share the cause
+of the startup miss at ss_cold. The design notes record the attempts on the bias flag (sections Bias
+flag at ss_cold and Start-up with a pilot loop, not kept) and on the return from 0 V (sections Supply
+back from 0 V, Short off times and slow falls, and Hold by one diode copy and a flag capacitor), and the
+design document the start-up budget that a new block has to meet (section Start-up budget).
 
 A change of trim code is a mode change without a row. The DAC units are steered between the output and
 vss and never switch off, so a code change does not disturb pg through their gate charge. The settling
@@ -757,9 +752,9 @@ the previous section.
 The figures assume vdd fed through 20 ohms with no decoupling capacitor outside the block. Inside,
 virna_filter places 0.8 pF of MIM from pg to vdd and 3.2 pF from ng to vss. Decoupling on vdd that keeps
 the supply from dipping is worthwhile. A dip to 0.8 V for 50 us fires the supply-rise detector at its
-return, but the sinks take 164 to 290 us to recover, over the start-up row's 200 us at tt and ss_cold.
-A supply that falls to 0 V in 10 us for 20 us recovers within 112 to 187 us. The sinks take longer
-than 200 us after a 10 us fall and 0.3 to 1 us off at tt, 0.3 to 5 us or 200 us off at ff_hot and 200 us
-or 1 ms off at ss_cold, and after a 1 ms fall and up to 100 us off at tt or any off time at ss_cold, up
-to 326 us (see Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
+return, but the sinks take 133 to 299 us to recover, over the start-up row's 200 us at tt and ss_cold.
+A supply that falls to 0 V, in 10 us or in 1 ms, and comes back with a 10 us ramp recovers within
+190 us at tt and ff_hot after any off time from 0.3 us to 1 ms. At ss_cold the sinks take longer than
+200 us after 100 us or more off from a 10 us fall and after any off time from a 1 ms fall, up to 298 us
+(see Start-up and mode behaviour). The total supply current counts the vdd pin and the four sink currents at
 code 8, as if the loads hang on the same rail.

@@ -53,30 +53,32 @@ Filter (virna_filter)
   the bias loop, where they slow neither loop's start-up.
 
 Start-up (virna_startup)
-  Each loop has a flag node and a kick of its own. The bias flag is pulled up by a pb replica and
-  pulled down by a long nfet whose gate is pb and whose source is vb: in the zero state (pb at vdd, vb
-  at 0) that nfet conducts hundreds of nA without any loop current, and in the running state pb - vb
-  stays below its threshold. While the bias flag is low, long pfets inject into the diodes nb and vb.
-  The pull-up is strong, so the flag rises within microseconds of pb falling and the kick stops before
-  the loop overshoots. The source flag is pulled up by a pg replica and pulled down by a small copy of
-  the M1 current, so it falls when the source loop is off while the bias loop runs, and only then an
-  nfet stack pulls pg down. Starting the source loop from pg keeps the sinks from running away while
-  the bias loop is still dead. A third detector answers a rise of the supply. A supply back from 0 V
-  leaves pc near the supply with every pfet cascode off, while pb and pg keep enough charge for both
-  flags to read their loops as running. The rise couples through a MIM capacitor into an lvt diode,
-  and ten copies of the diode's current pull a flag node down while the supply rises. That flag pulls
-  pc to vss and holds the bias flag low, so the bias kick fires and, once the flag rises after the
-  ramp, the source kick, as at power-up. It fires at every power-up too, where it made the ramp
-  start-up 8 to 40 us slower at the crossings (design notes, section Supply back from 0 V). The
-  detector carries only leakage at DC, and a ripple of tens of millivolts stays under the diode's
-  threshold. Once both flags sit at the rails, the block draws 0.27 to 0.61 nA (row startup_current,
-  ``signoff run`` at 95dbcde). The start-up benches print the peak sink current over the final one,
-  the number of kicks and releases of the bias flag, the bias loop's current at each release as a share of its final
-  value (read through a buffered replica of the pfet mirror, which loads no node of the loop), pc at
-  each release, and the flags' smallest distance from the threshold of a copy of the flag inverter,
-  swept in the same run (flag_margin_v); the dip and return benches add the kicks after the supply
-  falls, the return bench the end of the return that it times from (return_end_us), and the rejection
-  bench counts the flags' kicks during the ripple.
+  Each loop has a flag node and a kick of its own. The bias flag is pulled up by a pb replica and pulled
+  down by a long nfet whose gate is pb and whose source is vb: in the zero state (pb at vdd, vb at 0)
+  that nfet conducts hundreds of nA without any loop current, and in the running state pb - vb stays
+  below its threshold. While the bias flag is low, long pfets inject into the diodes nb and vb. The
+  pull-up is strong and charges a 9 fF capacitor on the flag, so the flag rises within a microsecond of
+  pb falling on a loop that kept its charge and later on a dead one. The source flag is pulled up by a
+  pg replica and pulled down by a small copy of the M1 current, so it falls when the source loop is off
+  while the bias loop runs, and only then an nfet stack pulls pg down. Starting the source loop from pg
+  keeps the sinks from running away while the bias loop is still dead. A third detector answers a rise
+  of the supply. A supply back from 0 V leaves pc near the supply with every pfet cascode off, while pb
+  and pg keep enough charge for both flags to read their loops as running. The rise couples through a
+  MIM capacitor into an lvt diode, and ten copies of the diode's current pull a flag node down while the
+  supply rises. That flag pulls pc to vss. One more copy, about 40 nA during a 10 us ramp, holds the
+  bias flag low against the pb replica of a dead loop but not of a running one, so the bias kick fires
+  on a loop that lost its charge and, once the flags rise after the ramp, the source kick, as at
+  power-up. The detector fires at every power-up too, where it made the ramp start-up 8 to 40 us slower
+  at the crossings (design notes, section Supply back from 0 V). The detector carries only leakage at
+  DC, and a ripple of tens of millivolts stays under the diode's threshold. Once both flags sit at the
+  rails, the block draws 0.27 to 0.62 nA (row startup_current, ``signoff sim`` at 76960da). The start-up
+  benches print the peak sink current over the final one, the number of kicks and releases of the bias
+  flag, the bias loop's current at each release as a share of its final value (read through a buffered
+  replica of the pfet mirror, which loads no node of the loop), pc at each release, and the flags'
+  smallest distance from the threshold of a copy of the flag inverter, swept in the same run
+  (flag_margin_v); the dip and return benches add the kicks after the supply falls, the return bench the
+  end of the return that it times from (return_end_us), and the rejection bench counts the flags' kicks
+  during the ripple.
 
 Changes from the 0.35 um original
 ---------------------------------
@@ -172,9 +174,9 @@ within about 10 % of its final value, which puts tau ln(G e_land / 0.05) at 119,
 leaves 75 to 84 us for t_land and the tails. A kick that stops before the loop carries current, as
 the landed block's does, leaves e_land near 1 and the root term alone at 270 to 304 us. The root term
 carries the row at ss_cold, where tau is longest and the landed block also stops early: startup reads
-71, 378 and 184 us at tt, ss_cold and ff_hot (``signoff run`` at 95dbcde, with the supply-rise
-detector; 75, 339 and 175 us before it at 1684ba3), with release_pct 0 % at its releases, that is the
-flag crosses its inverter's threshold while the loop replica carries nothing. The pilot block of the design notes (section Start-up with a pilot loop, not kept)
+58, 373 and 191 us at tt, ss_cold and ff_hot (``signoff sim`` at 76960da, with the supply-rise
+detector and the flag capacitor; 75, 339 and 175 us before the detector at 1684ba3), with
+release_pct at most 0.4 % at its releases, that is the flag crosses its inverter's threshold while the loop replica carries nothing. The pilot block of the design notes (section Start-up with a pilot loop, not kept)
 released at 109 % of the final current (e_land = 0.09) 25 us after the start at ff_hot from the bias
 loop's zero state, which the budget puts at 25 + 112 us; it read 198 us, and the 61 us between the two
 were the tails of ng and pg: ng's kick drove it to 0.83 V at 20 us against a final 0.59 V, and pg was

@@ -329,7 +329,6 @@ Found in use
      - none; every bench holds quiet loads
    * - U3
      - serious
-     - Short off times or 1 ms falls: the kick lands the bias loop at 0.57 to 1.5 times its current;
-       up to 326 us.
-     - Not mended; changes in the design notes.
-     - startup_return_short_off, startup_return_slow_fall, make startup-return-offs
+     - Short off times or 1 ms falls land the bias loop at 0.57 to 1.5 times its current.
+     - Hold by one rise-diode copy, 9 fF on the bias flag; ss_cold misses remain.
+     - make startup-return-offs, return rows

@@ -39,7 +39,8 @@ and there is no OpenROAD flow to run.
 ## Results
 
 Every figure below comes from `signoff run signoff/virna.toml` on the circuit, benches and configuration
-of commit 95dbcde. The core (virna_bias and virna_source) is simulated from its extracted layout, and
+of commit 95dbcde, except the start-up rows, which come from `signoff sim signoff/virna.toml` of the
+start-up benches at the three corners at 76960da. The core (virna_bias and virna_source) is simulated from its extracted layout, and
 the start-up block, the DAC with its sinks and the filter from their schematics (transistor netlists
 with junction areas and estimated wire loads). Each entry is the worst of the four sinks and of both
 compliance ends. The rows up to the model are those of the specification, in the 20 nA range with the
@@ -57,17 +58,19 @@ range devices present.
 | trim_mismatch: 40 samples, each after its own trim | at most 5 % | 3.87 % (worst sample) | | | met |
 | line: 1.6 to 2.0 V | at most 1 %/V | 0.52 | 0.60 | 0.45 | met |
 | psrr: 50 mV at 1 MHz through 20 ohms, every sink on a quiet DC source | at least 20 dB | 41.5 | 40.2 | 44.1 | met |
-| startup: within 5 % after a 10 us ramp | at most 200 us | 71 us | 378 us | 184 us | pending |
-| startup_current: start-up block once settled | at most 1 nA | 0.38 | 0.27 | 0.61 | met |
+| startup: within 5 % after a 10 us ramp | at most 200 us | 58 us | 373 us | 191 us | pending |
+| startup_current: start-up block once settled | at most 1 nA | 0.39 | 0.27 | 0.62 | met |
 | supply: total at mid trim, sinks included | at most 400 nA | 348 nA | | | met |
 | noise (stretch): 1 Hz to 10 kHz | at most 1 % rms | 0.157 % | 0.159 % | 0.153 % | met |
 | model: model against transistors, 0 to 70 C | at most 3 % | 0.087 % | 0.093 % | 0.066 % | met |
 | loop_return_ratio: bias loop at vb | at most 0.65 | 0.637 | 0.649 | 0.622 | met |
-| startup_zero_bias: from the bias loop's zero state | at most 200 us | 173 us | 367 us | 224 us | pending |
-| startup_zero_source: from the source loop's zero state | at most 200 us | 79 us | 94 us | 87 us | met |
-| startup_zero_both: from both zero states | at most 200 us | 117 us | fails the 0.5 % drift rule | 189 us | pending |
-| startup_dip: after 50 us at 0.8 V | at most 200 us | 217 us | 290 us | 164 us | pending |
-| startup_return: after 20 us at 0 V | at most 200 us | 169 us | 112 us | 187 us | met |
+| startup_zero_bias: from the bias loop's zero state | at most 200 us | 190 us | 363 us | 229 us | pending |
+| startup_zero_source: from the source loop's zero state | at most 200 us | 80 us | 94 us | 87 us | met |
+| startup_zero_both: from both zero states | at most 200 us | 129 us | fails the 0.5 % drift rule | 196 us | pending |
+| startup_dip: after 50 us at 0.8 V | at most 200 us | 226 us | 299 us | 133 us | pending |
+| startup_return: after 20 us at 0 V | at most 200 us | 144 us | 106 us | 174 us | met |
+| startup_return_short_off: after 1 us at 0 V | at most 200 us | 100 us | 151 us | 153 us | met |
+| startup_return_slow_fall: after a 1 ms fall and 100 us at 0 V | at most 200 us | 136 us | | | met |
 | range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.4 nA | met |
 | range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 269 | met |
 | range_line: 100 nA range | at most 1 %/V | 0.51 | 0.62 | 0.41 | met |
@@ -86,28 +89,30 @@ Magic), LVS, extraction, its planted layout fault, and core_tc, the core's own c
 finger of its pg mirror (extracted layout). The loop bench also prints the closed-loop time constant of
 the bias loop, 71.6, 77.8 and 67.4 us at tt, ss_cold and ff_hot (design target 45 us), the pole of pb
 with vb held, 21.1, 22.0 and 20.7 us (design target 10 us), and the sinks' gain on the loop's current
-(2.51 to 2.81). The startup bench prints the peak sink current over the final current, 1.05 at tt, 1.00
-at ss_cold and 2.87 at ff_hot against the design target of 2, and the flags' smallest distance from the
+(2.51 to 2.81). The startup bench prints the peak sink current over the final current, 1.03 at tt, 1.00
+at ss_cold and 2.84 at ff_hot against the design target of 2, and the flags' smallest distance from the
 flag inverter's threshold, 0.19, 0.18 and 0.16 V against the design target of 0.3 V. The dip bench
 counts 1, 1 and 2 kicks after the dip, and the rejection bench no kick during the ripple.
 
 startup_return takes the supply to 0 V in 10 us, holds it there for 20 us and ramps it back in 10 us.
 A supply-rise detector in the start-up block pulls pc to vss and fires the kicks while the supply
 rises, because such a return leaves pc near the supply with every pfet cascode off while pb and pg read
-as running. The row is met. Two more rows, startup_return_short_off (1 us at 0 V) and
-startup_return_slow_fall (a 1 ms fall and 100 us at 0 V, at tt), read 200.11, 125.56 and 218.67 us at
-tt, ss_cold and ff_hot, and 205.67 us at tt (`make startup-return-offs` at b4bfd6c, extracted core), and
-stand on the pending list. That sweep of off times from 0.3 us to 1 ms after a 10 us and a 1 ms fall
-reads over 200 us in 23 of its 48 runs, up to 326 us at ss_cold after a 1 ms fall: the bias kick lands
-a loop that kept its charge above its current and one that lost it below (doc/design_notes.rst, section
-Short off times and slow falls). The detector fires at every
-power-up too: with it, `signoff sim crossings/virna_crossings.toml startup` at e69fd36 settles 8 to 40 us
-later at each of the nine crossings than the block before it, misses at seven of them, where it missed at
-six, and has no settled value at sf, 1.6 V, 0 C; that row, crossing_startup, stands on the pending list.
+as running. Its hold on the bias flag is a current that a running loop's pb replica outpulls, and a
+9 fF capacitor on the flag delays the release on a loop that lost its charge, so the kick neither
+drives a loop that kept its charge above its current nor lets a dead one go early. The row is met, and
+so are startup_return_short_off (1 us at 0 V) and startup_return_slow_fall (a 1 ms fall and 100 us at
+0 V, at tt). `make startup-return-offs` at 76960da (extracted core), off times of 0.3 us to 1 ms after a
+10 us and a 1 ms fall at the three corners, settles within 189.71 us at tt and ff_hot in every case and
+at ss_cold after 0.3 to 20 us off from a 10 us fall; at ss_cold it reads 227 to 278 us after 100 us or
+more off and 291 to 298 us after a 1 ms fall, the listed start-up miss at ss_cold
+(doc/design_notes.rst, sections Short off times and slow falls, and Hold by one diode copy and a flag
+capacitor). The detector fires at every power-up too: with it, `signoff sim
+crossings/virna_crossings.toml startup` at 76960da misses at seven of the nine crossings, 212 to 369
+us, and has no settled value at sf, 1.6 V, 0 C; that row, crossing_startup, stands on the pending list.
 
 The other start-up rows miss at ss_cold because the bias flag's low level follows vb to the threshold
 of its inverter at 1.6 V, so the kick stops before the loop carries current. startup_zero_bias also
-misses at ff_hot by 24 us, and startup_dip at tt and ss_cold, where pg comes back above its value with
+misses at ff_hot by 29 us, and startup_dip at tt and ss_cold, where pg comes back above its value with
 the source flag high. doc/design.rst (section Start-up budget) derives from the loop's poles how close
 to its final current a start-up block has to land the bias loop. A block with a pilot copy of the loop
 met the ramp row at the three corners in scratch runs, but its latched flags gave the circuit operating
@@ -142,7 +147,7 @@ trim and startup benches at the three corners and redraws the datasheet's figure
 (about 6 minutes with the model report, not part of `make test`). `make model-report` runs the model's
 mismatch samples (300 at each corner) and noise into build/model/. `make startup-return-offs` runs the
 return from 0 V after off times of 0.3 us to 1 ms, from a 10 us and a 1 ms fall, at the three corners
-(about 15 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
+(about 11 minutes, not part of `make test`). spice/virna_mirror.spice is typed out by
 spice/virna_mirror.py.
 
 ## Tools
