@@ -160,5 +160,5 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 the pending list (signoff/pending), which `make test` and CI print.
 
 CI (.ci/run) installs the Python packages, checks for the tools, and runs `make test`. On a clean clone
-beside the shared documents, with an empty HOME, it took 2593 s on 8 cores at 4d6e144; its longest
-simulation, range_function at ff_hot (724 s), started 27 minutes into the run.
+beside the shared documents, with an empty HOME, it took 1261 s on 8 cores at 1a55fed; its longest
+simulation, range_function at ff_hot (313 s), started about 12 minutes into the run.
