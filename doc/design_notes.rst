@@ -638,8 +638,10 @@ so the kept size leaves 9 us of margin on the ramp at ff_hot (4 us on startup_ze
 36 us on the returns at tt. ``make startup-return-offs`` at 76960da reads at most 189.71 us at tt and ff_hot over every off time and both falls (ff_hot, 5 us off
 from a 10 us fall), and at ss_cold 140.66 to 192.52 us after 0.3 to 20 us off from a 10 us fall. At
 ss_cold it misses after 100 us, 200 us and 1 ms off from a 10 us fall (227.14, 271.27 and 278.23 us)
-and after a 1 ms fall at every off time (290.57 to 298.25 us); 100 us off met the limit before, and
-these cases are the listed start-up miss at ss_cold. ``signoff sim`` of the start-up benches and psrr
+and after a 1 ms fall at every off time (290.57 to 298.25 us); 100 us off met the limit before. In its
+run the bias flag rose 2 us after the ramp with the loop at a third of its current; the loop stood at
+0.88 at 20 us and crept up to 0.97 at 200 us, and the sinks followed at 0.85 to 0.93, so these cases
+are the early release of the listed start-up miss at ss_cold. ``signoff sim`` of the start-up benches and psrr
 at the three corners at 76960da:
 
 .. list-table::
