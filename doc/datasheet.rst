@@ -497,13 +497,20 @@ more than 0.5 % up to 1.2 ms.
      - 151.39 us
      - 152.93 us
      - at most 200 us (met)
+   * - Recovery after 100 us at 0 V
+     - 58.00 us
+     - 227.14 us
+     - 78.13 us
+     - at most 200 us
    * - Recovery after a 1 ms fall and 100 us at 0 V
      - 136.18 us
      - 295.63 us
      - 134.39 us
      - at most 200 us, held at tt (met)
 
-Every row comes from run start-up, with the extracted core. The peak sink current from the bias loop's
+Every row comes from run start-up, with the extracted core, except the recovery after 100 us at 0 V,
+which comes from ``signoff sim signoff/virna.toml startup_return`` at 9263467 (the same circuit,
+extracted core). The peak sink current from the bias loop's
 zero state reads 17 at tt and 70 at ff_hot. The loop's current is read through a buffered replica of
 its pfet mirror, and at every release after the ramp it reads 0.4 % or less: the flag crosses its
 inverter's threshold before the loop carries current. Run start-up offs returns the supply after off
@@ -528,11 +535,14 @@ project's pending list:
 - startup_dip at tt (226 us) and ss_cold (299 us). The supply-rise detector restarts the bias loop at
   the dip's return, but pg comes back above its value with the source flag high, so the source loop and
   ng recover slowly.
+- startup_return_long_off at ss_cold, 227 us after 100 us at 0 V: the loop has lost its charge and
+  the bias flag rises with the loop at 0.3 of its current.
 - startup at seven of the nine crossings, 212 to 369 us, and no settled value at sf, 1.6 V, 0 C (run
   crossing start-up).
 
-The returns at ss_cold after long off times or a 1 ms fall have no row of their own and share the cause
-of the startup miss at ss_cold. The design notes record the attempts on the bias flag (sections Bias
+The returns at ss_cold after 100 us or more off or a 1 ms fall share the cause of the startup miss at
+ss_cold; only the 100 us case has a row of its own (design notes, section Return after 100 us off at
+ss_cold). The design notes record the attempts on the bias flag (sections Bias
 flag at ss_cold and Start-up with a pilot loop, not kept) and on the return from 0 V (sections Supply
 back from 0 V, Short off times and slow falls, and Hold by one diode copy and a flag capacitor), and the
 design document the start-up budget that a new block has to meet (section Start-up budget).

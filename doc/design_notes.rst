@@ -700,3 +700,107 @@ crossings as before, 211.6 us at ff, 2.0 V, 0 C and 225.04 to 368.79 us at the o
 settled value at sf, 1.6 V, 0 C, and meets at sf, 2.0 V, 70 C (161.14 us) and ff with high passives
 (195.84 us). ``startup_ramp`` of the same configuration reads 135.75 us (tt) and 276.49 us (ss_cold)
 after the end of a 1 ms ramp, and 0 us after a 10 ms ramp at both.
+
+Return after 100 us off at ss_cold
+----------------------------------
+
+The row startup_return_long_off holds the return after 100 us at 0 V from a 10 us fall to the start-up
+row's 200 us at the three corners. ``signoff sim`` of startup_return with the block kept (extracted
+core) reads 58.00, 227.14 and 78.13 us at tt, ss_cold and ff_hot, so the row stands on the pending list.
+In the ss_cold run the loop has lost its charge: the bias flag rises 1.7 us after the return with the
+pb replica at 0.3 of its final current, the loop stands at 0.88 of it at 20 us and the sinks at 0.86 at
+100 us, and both creep up with the loop's own relaxation. The bias kick had raised vb and turned the
+dead detector off, so only the hold and the flag capacitor set the release.
+
+Each change was run on scratch copies of the ``signoff sim`` decks with virna_startup replaced
+(signoff's ngspice settings, extracted core). Figures are us after the end of the return or the ramp:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Change to virna_startup
+     - ss_cold, 100 us off
+     - ff_hot, 2 us off
+     - ff_hot, 5 us off
+     - ss_cold, 5 us off
+     - ff_hot ramp
+     - tt, bias loop zero state
+   * - none (the block as kept)
+     - 227.14
+     - 170.80
+     - 189.71
+     - 192.52
+     - 190.95
+     - 190.20
+   * - flag capacitor w=2.7 l=2.7
+     - 208.99
+     - 179.74
+     - 195.69
+     - 187.59
+     - 195.11
+     - 192.43
+   * - a second hold copy
+     - 186.15
+     - 216.69
+     - 212.62
+     - 181.34
+     - 192.57
+     - 190.41
+   * - a second hold copy in series with a switch on rise
+     - 192.21
+     - 214.87
+     - 211.59
+     - 181.54
+     - 193.03
+     - 189.85
+   * - the flag's pb replica at l=3x20
+     - 196.39
+     - 217.95
+     - 213.82
+     - 181.17
+     - 243.24
+     - 259.93
+   * - vb kick l=5x20
+     - 245.67
+     - 144.84
+     - 168.23
+     - 201.94
+     - 126.41
+     - 104.66
+   * - vb kick l=5x20, two hold copies, capacitor w=2.7
+     - 198.43
+     - 206.81
+     - 200.87
+     - 148.96
+     - 137.84
+     - 108.36
+   * - a MIM w=11 l=11 from cpl to vss
+     - 201.33
+     - 152.44
+     - 193.13
+     - 270.39
+     - 191.41
+     - 189.52
+   * - vb kick l=5x20, five hold copies, capacitor w=2.7, cpl drain w=6
+     - 198.74
+     - 188.81
+     - 183.03
+     - 151.05
+     - 161.19
+     - 112.49
+
+The hold copies and the capacitor trade this case against the ff_hot returns, where the kick drives
+the loop above its current; a weaker vb kick trades them back. The cpl drain, a copy of m1 on nb,
+lets the hold go sooner the further the kick has driven nb, about 90 mV over its value at ff_hot and 20
+to 40 mV at ss_cold, and so told the two cases apart: the last row met the five return cases. Its
+``make startup-return-offs`` met every case at tt and ff_hot and at ss_cold after 0.3 to 100 us off
+from a 10 us fall, but within 2 us of the limit at tt after a 1 ms fall (197.27 to 198.78 us), at
+ff_hot after 200 us off (197.95 us) and on the new row (198.74 us), and read 304.92 to 310.57 us at
+ss_cold after a 1 ms fall and 293.95 us after 1 ms off. ``signoff sim`` of the start-up benches then
+read startup 176.49 us at tt (58.49 before) and no settled value at ss_cold (373.33 before), and the
+same for startup_zero_bias and startup_zero_both at ss_cold; startup_dip improved to 159.07 and 265.96
+us at tt and ss_cold. The specification's start-up row met at tt with 142 us to spare, and every
+return met at tt and ff_hot, so the change would have traded margin on met rows and a listed miss for
+this one case. The block is kept as it was, and startup_return_long_off stands on the pending list at
+227.14 us at ss_cold.

@@ -332,3 +332,8 @@ Found in use
      - Short off times or 1 ms falls land the bias loop at 0.57 to 1.5 times its current.
      - Hold by one rise-diode copy, 9 fF on the bias flag; ss_cold misses remain.
      - make startup-return-offs, return rows
+   * - U4
+     - serious
+     - At ss_cold a return after 100 us off lands the bias loop at 0.88 of its current (227 us).
+     - None kept: the hold that met it left startup at ss_cold unsettled; row pending.
+     - startup_return_long_off

@@ -71,6 +71,7 @@ range devices present.
 | startup_return: after 20 us at 0 V | at most 200 us | 144 us | 106 us | 174 us | met |
 | startup_return_short_off: after 1 us at 0 V | at most 200 us | 100 us | 151 us | 153 us | met |
 | startup_return_slow_fall: after a 1 ms fall and 100 us at 0 V | at most 200 us | 136 us | | | met |
+| startup_return_long_off: after 100 us at 0 V | at most 200 us | 58 us | 227 us | 78 us | pending |
 | range_function: 100 nA range, mid trim | 70 to 140 nA | 97.8 nA | 94.2 nA | 103.4 nA | met |
 | range_tc: 100 nA range | at most 500 ppm/C | 225 | 221 | 269 | met |
 | range_line: 100 nA range | at most 1 %/V | 0.51 | 0.62 | 0.41 | met |
@@ -101,7 +102,9 @@ as running. Its hold on the bias flag is a current that a running loop's pb repl
 9 fF capacitor on the flag delays the release on a loop that lost its charge, so the kick neither
 drives a loop that kept its charge above its current nor lets a dead one go early. The row is met, and
 so are startup_return_short_off (1 us at 0 V) and startup_return_slow_fall (a 1 ms fall and 100 us at
-0 V, at tt). `make startup-return-offs` at 76960da (extracted core), off times of 0.3 us to 1 ms after a
+0 V, at tt). startup_return_long_off (100 us at 0 V) is met at tt and ff_hot and misses at ss_cold,
+227.14 us (`signoff sim signoff/virna.toml startup_return` at 9263467, the same circuit as 76960da,
+extracted core), and stands on the pending list. `make startup-return-offs` at 76960da (extracted core), off times of 0.3 us to 1 ms after a
 10 us and a 1 ms fall at the three corners, settles within 189.71 us at tt and ff_hot in every case and
 at ss_cold after 0.3 to 20 us off from a 10 us fall; at ss_cold it reads 227 to 278 us after 100 us or
 more off and 291 to 298 us after a 1 ms fall, the listed start-up miss at ss_cold
